@@ -1,0 +1,57 @@
+* knit_buf static levels
+
+* supplies
+VCC VCC 0 {vdd}
+VEE VEE 0 0
+
+* tail bias, replica of a 1 mA tail
+IREF VCC VBT 1m
+XQREPLICA VBT VBT REPLICA VEE npn13G2 Nx=1
+XRREPLICA REPLICA VEE VEE rppd w=1e-6 l=1e-6
+
+* line drive, A high until 50 ns, then A low
+* The sinks stand for the open collectors of a driving slice, which steer 3 mA.
+* Each state lasts 50 ns so that self-heating settles. The npn13G2 has a thermal
+* time constant of about 5 ns, and a stack of devices settles more slowly.
+IA A VEE PWL(0 0 50n 0 50.1n 3m)
+IA_N A_N VEE PWL(0 3m 50n 3m 50.1n 0)
+
+* cell under test
+X1 A A_N Y Y_N VCC VEE VBT knit_buf
+
+* line load
+XLOAD_P VCC Y VEE rppd w=2e-6 l=0.5e-6
+XLOAD_N VCC Y_N VEE rppd w=2e-6 l=0.5e-6
+
+.save v(Y) v(Y_N) @q.x1.xqtail.qnpn13g2[ic]
+.tran 10p 100n
+
+.control
+run
+
+* settled levels, A high then A low
+* Measure here, not with .meas, so that the results are vectors in batch mode.
+meas tran y_high avg v(Y) from=40n to=50n
+meas tran y_n_high avg v(Y_N) from=40n to=50n
+meas tran y_low avg v(Y) from=90n to=100n
+meas tran y_n_low avg v(Y_N) from=90n to=100n
+
+* tail current in both states
+meas tran ic_xqtail_high avg @q.x1.xqtail.qnpn13g2[ic] from=40n to=50n
+meas tran ic_xqtail_low avg @q.x1.xqtail.qnpn13g2[ic] from=90n to=100n
+
+* name the cell for tail_check.py
+echo "bench cell knit_buf"
+
+* swing, positive when Y follows A
+let swing_mvppd = 1000*((y_high - y_n_high) - (y_low - y_n_low))
+echo "swing_mvppd = $&swing_mvppd"
+
+* tail currents in mA, one line per state
+let tail_xqtail_ma = 1000*ic_xqtail_high
+echo "tail_xqtail_ma = $&tail_xqtail_ma"
+let tail_xqtail_ma = 1000*ic_xqtail_low
+echo "tail_xqtail_ma = $&tail_xqtail_ma"
+.endc
+
+.end

@@ -1,0 +1,98 @@
+"""Tail-current check of a static bench."""
+
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+TABLE = Path(__file__).with_name("tails.toml")
+CELL_LINE = re.compile(r"bench cell (\w+)")
+TAIL_LINE = re.compile(r"tail_(\w+)_ma = (\S+)")
+
+
+def fail(message):
+    sys.exit(f"tail_check: {message}")
+
+
+def read_log(path):
+    """Return the cell and the printed currents of each tail, in mA."""
+    cells = []
+    tails = {}
+    for line in path.read_text(errors="replace").splitlines():
+        line = line.strip()
+
+        # cell line echoed by the deck
+        if line.startswith("bench cell"):
+            match = CELL_LINE.fullmatch(line)
+            if not match:
+                fail(f"garbled cell line: {line!r}")
+            cells.append(match.group(1))
+            continue
+
+        # tail figures, one line per tail and input state
+        if not line.startswith("tail_"):
+            continue
+        match = TAIL_LINE.fullmatch(line)
+        if not match:
+            fail(f"garbled tail line: {line!r}")
+        try:
+            current = float(match.group(2))
+        except ValueError:
+            fail(f"garbled tail line: {line!r}")
+        if not math.isfinite(current):
+            fail(f"garbled tail line: {line!r}")
+
+        # reject zero, which ngspice gives for a probe of a missing device
+        if current <= 0:
+            fail(f"no tail current: {line!r}")
+        tails.setdefault(match.group(1), []).append(current)
+
+    if len(cells) != 1:
+        fail(f"{path} names {len(cells)} cells, expected one 'bench cell' line")
+    return cells[0], tails
+
+
+def read_design(cell):
+    """Return the design current of each tail of the cell, in mA."""
+    table = tomllib.loads(TABLE.read_text())
+    if cell not in table:
+        fail(f"{cell} has no table in {TABLE.name}")
+    design = table[cell]
+    for device, current in design.items():
+        if isinstance(current, bool) or not isinstance(current, (int, float)) or current <= 0:
+            fail(f"{TABLE.name}: {cell}.{device} is not a current in mA")
+    return design
+
+
+def main():
+    # inputs
+    if "SIGNOFF_DIR" not in os.environ:
+        fail("SIGNOFF_DIR is not set")
+    log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    if not log.is_file():
+        fail(f"{log} is missing")
+    cell, tails = read_log(log)
+    design = read_design(cell)
+
+    # both lists must name the same tails
+    missing = sorted(set(design) - set(tails))
+    if missing:
+        fail(f"{cell}: no current printed for {', '.join(missing)}")
+    unknown = sorted(set(tails) - set(design))
+    if unknown:
+        fail(f"{cell}: {', '.join(unknown)} not in {TABLE.name}")
+
+    # largest relative error over every printed value
+    worst = max(
+        ((abs(current / design[device] - 1) * 100, device, current)
+         for device, currents in tails.items() for current in currents),
+        key=lambda item: item[0])
+    error, device, current = worst
+    print(f"tail_error_pct = {error:.3f}")
+    print(f"worst tail {device}: {current:g} mA, design {design[device]:g} mA")
+
+
+if __name__ == "__main__":
+    main()

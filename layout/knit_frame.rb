@@ -1,0 +1,370 @@
+# encoding: utf-8
+# knit-slice frame library
+
+# Every slice is drawn on one frame: the VEE rail on TopMetal1 along the
+# bottom edge, the VCC rail on TopMetal2 along the top edge, the VBT track on
+# Metal3, four Metal2 signal-track pairs and a ptap1 ring that straddles the
+# outline.  Slices abut at column edges with no spacing.  All numbers are in
+# um and are given once here; doc/spec.rst quotes them.
+
+module Knit
+
+  HEIGHT = 50.0
+  COLUMN = 5.0
+
+  # supply rails, kept whole inside the outline
+  VEE_RAIL = [0.0, 8.0]
+  VCC_RAIL = [42.0, 50.0]
+
+  # ptap1 ring, centred on the outline
+  RING = 0.78
+
+  # device rows: npn13G2 origins (first emitter centre); rows ROW_PITCH
+  # apart share one leg of the substrate ring that each npn13G2 carries
+  TAIL_ROW = 5.0
+  ROW_PITCH = 6.21
+  LOWER_ROW = 13.5
+  UPPER_ROW = 38.5
+
+  # VBT track on Metal3, centred on the tail row's base strips
+  VBT_Y = TAIL_ROW - 1.14
+  VBT_WIDTH = 0.8
+
+  # signal tracks on Metal2: pair k has P at TRACKS[k][0], N at TRACKS[k][1]
+  TRACK_WIDTH = 0.8
+  TRACKS = [[34.4, 32.8], [30.8, 29.2], [27.2, 25.6], [23.6, 22.0]]
+
+  # GDS layers
+  LAYERS = {
+    "Activ" => [1, 0], "GatPoly" => [5, 0], "Cont" => [6, 0], "pSD" => [14, 0],
+    "Metal1" => [8, 0], "Via1" => [19, 0], "Metal2" => [10, 0], "Via2" => [29, 0],
+    "Metal3" => [30, 0], "Via3" => [49, 0], "Metal4" => [50, 0], "Via4" => [66, 0],
+    "Metal5" => [67, 0], "TopVia1" => [125, 0], "TopMetal1" => [126, 0],
+    "TopVia2" => [133, 0], "TopMetal2" => [134, 0], "prBoundary" => [189, 4],
+  }
+  METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+  CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+  PIN_DATATYPE = 2
+  TEXT_DATATYPE = 25
+
+  # via rules: cut size, cut space, pad below, pad above
+  CUT_SIZE = { "Via1" => 0.19, "Via2" => 0.19, "Via3" => 0.19, "Via4" => 0.19,
+               "TopVia1" => 0.42, "TopVia2" => 0.9 }
+  CUT_SPACE = { "Via1" => 0.22, "Via2" => 0.22, "Via3" => 0.22, "Via4" => 0.22,
+                "TopVia1" => 0.42, "TopVia2" => 1.06 }
+  CUT_ENCLOSURE = { "Via1" => [0.05, 0.05], "Via2" => [0.05, 0.05], "Via3" => [0.05, 0.05],
+                    "Via4" => [0.05, 0.05], "TopVia1" => [0.1, 0.42], "TopVia2" => [0.5, 0.5] }
+  MIN_WIDTH = { "Metal1" => 0.16, "Metal2" => 0.2, "Metal3" => 0.2, "Metal4" => 0.2,
+                "Metal5" => 0.2, "TopMetal1" => 1.64, "TopMetal2" => 2.0 }
+
+  # device geometry of the SG13_dev npn13G2, relative to its origin
+  NPN_PITCH = 1.85
+  RING_ABUT = 5.8
+
+  # One placed npn13G2 and its terminal boxes
+  # A mirrored device has its collector strip at the bottom.
+  class Npn
+    attr_reader :name, :nx, :x, :y, :mirror
+
+    def initialize(name, nx, x, y, mirror)
+      @name, @nx, @x, @y, @mirror = name, nx, x, y, mirror
+    end
+
+    def right
+      NPN_PITCH * (@nx - 1)
+    end
+
+    # a box given relative to an unmirrored device
+    def place(x1, y1, x2, y2)
+      if @mirror
+        RBA::DBox::new(@x + x1, @y - y2, @x + x2, @y - y1)
+      else
+        RBA::DBox::new(@x + x1, @y + y1, @x + x2, @y + y2)
+      end
+    end
+
+    # collector strip on Metal1, along the top of the device
+    def collector
+      place(-0.925, 1.01, right + 0.925, @nx == 1 ? 1.25 : 1.46)
+    end
+
+    # base strip on Metal1, along the bottom of the device
+    def base
+      place(-0.975, -1.26, right + 0.975, -1.02)
+    end
+
+    # emitter stripe on Metal2, across the middle
+    def emitter
+      place(-0.925, -0.785, right + 0.925, 0.77)
+    end
+
+    # left and right ends of the Metal1 strips
+    def left_edge
+      @x - 0.975
+    end
+
+    def right_edge
+      @x + right + 0.975
+    end
+
+    # extent of the device's implant
+    def outline
+      place(-3.35, -3.33, right + 3.35, 3.78)
+    end
+  end
+
+  # One placed rppd, drawn along y; ends are its Metal1 contact pads
+  class Resistor
+    attr_reader :name, :width, :length, :x, :y
+
+    def initialize(name, width, length, x, y)
+      @name, @width, @length, @x, @y = name, width, length, x, y
+    end
+
+    def bottom
+      RBA::DBox::new(@x + 0.02, @y - 0.43, @x + @width - 0.02, @y - 0.13)
+    end
+
+    def top
+      RBA::DBox::new(@x + 0.02, @y + @length + 0.13, @x + @width - 0.02, @y + @length + 0.43)
+    end
+
+    def outline
+      RBA::DBox::new(@x - 0.2, @y - 0.61, @x + @width + 0.2, @y + @length + 0.61)
+    end
+  end
+
+  # One rppd turned to lie along x; its ends are left and right
+  class LyingResistor
+    attr_reader :name, :width, :length, :x, :y
+
+    def initialize(name, width, length, x, y)
+      @name, @width, @length, @x, @y = name, width, length, x, y
+    end
+
+    def left
+      RBA::DBox::new(@x - 0.43, @y + 0.02, @x - 0.13, @y + @width - 0.02)
+    end
+
+    def right
+      RBA::DBox::new(@x + @length + 0.13, @y + 0.02, @x + @length + 0.43, @y + @width - 0.02)
+    end
+
+    def outline
+      RBA::DBox::new(@x - 0.61, @y - 0.2, @x + @length + 0.61, @y + @width + 0.2)
+    end
+  end
+
+  # A slice under construction
+  class Slice
+    attr_reader :layout, :top, :width, :devices
+
+    def initialize(name, columns)
+      @name = name
+      @width = columns * COLUMN
+      @layout = RBA::Layout::new
+      @layout.dbu = 0.001
+      @layout.technology_name = "sg13g2"
+      @top = @layout.create_cell(name)
+      @devices = {}
+      @pcells = {}
+      draw_frame
+    end
+
+    def layer(name, datatype = nil)
+      number, kind = LAYERS.fetch(name)
+      @layout.layer(number, datatype || kind)
+    end
+
+    def box(name, box)
+      @top.shapes(layer(name)).insert(box)
+    end
+
+    def rect(name, x1, y1, x2, y2)
+      box(name, RBA::DBox::new([x1, x2].min, [y1, y2].min, [x1, x2].max, [y1, y2].max))
+    end
+
+    # a Manhattan wire of the given width through the points; its two ends
+    # stop flush at the first and last point, its corners are filled
+    def wire(name, width, *points)
+      half = width / 2.0
+      last = points.size - 2
+      points.each_cons(2).with_index do |((x1, y1), (x2, y2)), i|
+        raise "#{@name}: diagonal wire on #{name}" if x1 != x2 && y1 != y2
+        head = i == 0 ? 0.0 : half
+        tail = i == last ? 0.0 : half
+        if y1 == y2
+          a, b = x1 < x2 ? [x1 - head, x2 + tail] : [x2 - tail, x1 + head]
+          rect(name, a, y1 - half, b, y1 + half)
+        else
+          a, b = y1 < y2 ? [y1 - head, y2 + tail] : [y2 - tail, y1 + head]
+          rect(name, x1 - half, a, x1 + half, b)
+        end
+      end
+    end
+
+    # Metal1 from a device strip sideways to x, as tall as the strip
+    def run(strip, x)
+      rect("Metal1", [strip.left, x].min, strip.bottom, [strip.right, x].max, strip.top)
+    end
+
+    # Frame
+
+    def draw_frame
+      rect("prBoundary", 0.0, 0.0, @width, HEIGHT)
+      rect("TopMetal1", 0.0, VEE_RAIL[0], @width, VEE_RAIL[1])
+      rect("TopMetal2", 0.0, VCC_RAIL[0], @width, VCC_RAIL[1])
+      pin("VEE", "TopMetal1", RBA::DBox::new(0.0, VEE_RAIL[0], @width, VEE_RAIL[1]))
+      pin("VCC", "TopMetal2", RBA::DBox::new(0.0, VCC_RAIL[0], @width, VCC_RAIL[1]))
+      draw_ring
+    end
+
+    # ptap1 stripes: full width along the bottom and top edges, between them
+    # along the sides; a side stripe is the same shape as the neighbour's
+    def draw_ring
+      half = RING / 2.0
+      length = format("%.3fu", @width)
+      side = format("%.3fu", HEIGHT - RING)
+      ring = format("%.3fu", RING)
+      place_pcell("ptap1", { "w" => length, "l" => ring }, 0.0, -half)
+      place_pcell("ptap1", { "w" => length, "l" => ring }, 0.0, HEIGHT - half)
+      place_pcell("ptap1", { "w" => ring, "l" => side }, -half, half)
+      place_pcell("ptap1", { "w" => ring, "l" => side }, @width - half, half)
+
+      # join the Metal1 of the stripes at the corners
+      [0.0, @width].each do |x|
+        rect("Metal1", x - 0.25, -0.30, x + 0.25, 0.60)
+        rect("Metal1", x - 0.25, HEIGHT - 0.60, x + 0.25, HEIGHT + 0.30)
+      end
+    end
+
+    # Devices
+
+    def place_pcell(kind, parameters, x, y, rotation = RBA::DTrans::R0)
+      key = [kind, parameters.to_a.sort].inspect
+      cell = @pcells[key] ||= begin
+        encoded = {}
+        parameters.each { |k, v| encoded[k] = v.is_a?(String) ? v.encode("UTF-8") : v }
+        @layout.create_cell(kind, "SG13_dev", encoded)
+      end
+      raise "#{@name}: PCell #{kind} not made; is KLAYOUT_PATH set?" unless cell
+      @top.insert(RBA::DCellInstArray::new(cell.cell_index, RBA::DTrans::new(rotation, x, y)))
+    end
+
+    # x of a device of nx emitters right of `device`, sharing one leg of
+    # the substrate ring that each npn13G2 carries
+    def abut_x(device, nx)
+      device.x + device.right + RING_ABUT
+    end
+
+    def npn(name, nx, x, y, mirror: false)
+      place_pcell("npn13G2", { "Nx" => nx }, x, y, mirror ? RBA::DTrans::M0 : RBA::DTrans::R0)
+      @devices[name] = Npn::new(name, nx, x, y, mirror)
+    end
+
+    # an rppd whose body starts at (x, y); along y, or along x when lying
+    def rppd(name, width, length, x, y, lying: false)
+      parameters = { "w" => format("%gu", width), "l" => format("%gu", length) }
+      if lying
+        place_pcell("rppd", parameters, x + length, y, RBA::DTrans::R90)
+        @devices[name] = LyingResistor::new(name, width, length, x, y)
+      else
+        place_pcell("rppd", parameters, x, y)
+        @devices[name] = Resistor::new(name, width, length, x, y)
+      end
+    end
+
+    # Vias
+
+    # a via stack centred at (x, y) from metal `from` to metal `to`,
+    # with columns x rows cuts on each level; a tight stack has the least
+    # pads, wide in x, for landing on a device strip next to its emitter
+    def stack(x, y, from, to, columns = 1, rows = 1, tight: false)
+      first = METALS.index(from)
+      last = METALS.index(to)
+      raise "#{@name}: bad stack #{from} to #{to}" unless first && last && first < last
+      (first...last).each do |level|
+        cut = CUTS[level]
+        size = CUT_SIZE[cut]
+
+        # keep TopVia2 single: a 2 x 2 array needs a 3.9 um TopMetal1 island
+        across, up = cut == "TopVia2" ? [1, 1] : [columns, rows]
+        pitch = size + CUT_SPACE[cut]
+        span_x = size + pitch * (across - 1)
+        span_y = size + pitch * (up - 1)
+        across.times do |i|
+          up.times do |j|
+            cx = x - span_x / 2.0 + i * pitch
+            cy = y - span_y / 2.0 + j * pitch
+            rect(cut, cx, cy, cx + size, cy + size)
+          end
+        end
+        if tight
+          rect(METALS[level], x - span_x / 2.0 - 0.05, y - span_y / 2.0 - 0.01, x + span_x / 2.0 + 0.05, y + span_y / 2.0 + 0.01)
+          rect(METALS[level + 1], x - span_x / 2.0 - 0.05, y - span_y / 2.0 - 0.005, x + span_x / 2.0 + 0.05, y + span_y / 2.0 + 0.005)
+        else
+          below, above = CUT_ENCLOSURE[cut]
+          pad(METALS[level], x, y, span_x + 2 * below, span_y + 2 * below)
+          pad(METALS[level + 1], x, y, span_x + 2 * above, span_y + 2 * above)
+        end
+      end
+    end
+
+    # a pad at least as wide as the metal's minimum, and 0.4 um on lower metals
+    def pad(metal, x, y, width, height)
+      least = [MIN_WIDTH[metal], 0.4].max
+      width = [width, least].max
+      height = [height, least].max
+      rect(metal, x - width / 2.0, y - height / 2.0, x + width / 2.0, y + height / 2.0)
+    end
+
+    # Ports
+
+    def pin(name, metal, box)
+      number, = LAYERS.fetch(metal)
+      @top.shapes(@layout.layer(number, PIN_DATATYPE)).insert(box)
+      @top.shapes(@layout.layer(number, TEXT_DATATYPE)).insert(RBA::DText::new(name, RBA::DTrans::new(RBA::DTrans::R0, box.center.x, box.center.y)))
+    end
+
+    # the VBT track across the whole slice, with its pin
+    def vbt_track
+      y1 = VBT_Y - VBT_WIDTH / 2.0
+      y2 = VBT_Y + VBT_WIDTH / 2.0
+      rect("Metal3", 0.0, y1, @width, y2)
+      pin("VBT", "Metal3", RBA::DBox::new(0.0, y1, @width, y2))
+    end
+
+    # a line port: a Metal2 stub on track pair k from one edge to x
+    def line_port(name, track, polarity, edge, x)
+      y = TRACKS[track][polarity == :p ? 0 : 1]
+      half = TRACK_WIDTH / 2.0
+      edge_x = edge == :left ? 0.0 : @width
+      rect("Metal2", edge_x, y - half, x, y + half)
+      stub = 1.0
+      x1 = edge == :left ? 0.0 : @width - stub
+      pin(name, "Metal2", RBA::DBox::new(x1, y - half, x1 + stub, y + half))
+      y
+    end
+
+    # Supplies
+
+    # a stack from Metal1 up to the VCC rail, under the rail
+    def vcc_tap(x, y)
+      raise "#{@name}: VCC tap at y=#{y} is not under the rail" unless y - 1.0 >= VCC_RAIL[0] && y + 1.0 <= VCC_RAIL[1]
+      stack(x, y, "Metal1", "TopMetal2", 2, 2)
+    end
+
+    # a stack from Metal1 up to the VEE rail, over the rail
+    def vee_tap(x, y)
+      raise "#{@name}: VEE tap at y=#{y} is not over the rail" unless y - 1.0 >= VEE_RAIL[0] && y + 1.0 <= VEE_RAIL[1]
+      stack(x, y, "Metal1", "TopMetal1", 2, 2)
+    end
+
+    # Output
+
+    def write(path)
+      @layout.write(path)
+      puts "wrote #{path}: #{@name}, #{format('%.1f', @width)} x #{format('%.1f', HEIGHT)} um, #{@devices.size} devices"
+    end
+  end
+end
