@@ -10,31 +10,38 @@ CELLS := knit_ef knit_buf
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
+# Set TIMES to a file to log each step's wall, user and system seconds.
+TIMES ?=
+timed = $(if $(TIMES),/usr/bin/time -f "$(1) %e %U %S" -a -o $(TIMES))
+
 .PHONY: all views check test signoff clean
 
 # every view from source
 all: $(GDS) $(LEF)
 
-build/gds/%.gds: layout/%.rb layout/knit_frame.rb
+build/gds/%.gds: layout/%.rb layout/knit_frame.rb layout/frame.json
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -rd out=$@ -r $<
+	$(call timed,layout-$*) $(KLAYOUT) -zz -rd out=$@ -r $<
 
 build/lef/%.lef: build/gds/%.gds layout/write_lef.py cells/%.v
 	@mkdir -p build/lef
-	$(PYTHON) layout/write_lef.py $< $* $@ --verilog cells/$*.v
+	$(call timed,lef-$*) $(PYTHON) layout/write_lef.py $< $* $@ --verilog cells/$*.v
 
-# refresh the committed views from the rebuilt ones
+# refresh the committed views and tables from the rebuilt ones
 views: all
 	cp $(LEF) lef/
+	$(PYTHON) doc/spec_rows.py
 
-# the project's tests, then the sign-off
-check: all test signoff
+# the project's tests, then the whole sign-off
+check: all
+	$(MAKE) test
+	$(MAKE) signoff
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(call timed,tests) $(PYTHON) -m pytest -q tests
 
 signoff:
-	$(SIGNOFF) run signoff/knit.toml
+	$(call timed,signoff) $(SIGNOFF) run signoff/knit.toml
 
 clean:
 	rm -rf build

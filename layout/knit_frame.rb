@@ -4,35 +4,42 @@
 # Every slice is drawn on one frame: the VEE rail on TopMetal1 along the
 # bottom edge, the VCC rail on TopMetal2 along the top edge, the VBT track on
 # Metal3, four Metal2 signal-track pairs and a ptap1 ring that straddles the
-# outline.  Slices abut at column edges with no spacing.  All numbers are in
-# um and are given once here; doc/spec.rst quotes them.
+# outline.  Slices abut at column edges with no spacing.  The frame's numbers
+# are in um and are given once, in frame.json; doc/spec.rst quotes them.
+
+require "json"
 
 module Knit
 
-  HEIGHT = 50.0
-  COLUMN = 5.0
+  # frame numbers, shared with layout/check_frame.py
+  FRAME = JSON.parse(File.read(File.join(__dir__, "frame.json")))
+
+  HEIGHT = FRAME["height"]
+  COLUMN = FRAME["column"]
 
   # supply rails, kept whole inside the outline
-  VEE_RAIL = [0.0, 8.0]
-  VCC_RAIL = [42.0, 50.0]
+  VEE_RAIL = FRAME["vee_rail"]
+  VCC_RAIL = FRAME["vcc_rail"]
 
   # ptap1 ring, centred on the outline
-  RING = 0.78
+  RING = FRAME["ring"]
 
   # device rows: npn13G2 origins (first emitter centre); rows ROW_PITCH
   # apart share one leg of the substrate ring that each npn13G2 carries
-  TAIL_ROW = 5.0
-  ROW_PITCH = 6.21
-  LOWER_ROW = 13.5
-  UPPER_ROW = 38.5
+  TAIL_ROW = FRAME["tail_row"]
+  ROW_PITCH = FRAME["row_pitch"]
+  LOWER_ROW = FRAME["lower_row"]
+  UPPER_ROW = FRAME["upper_row"]
 
-  # VBT track on Metal3, centred on the tail row's base strips
-  VBT_Y = TAIL_ROW - 1.14
-  VBT_WIDTH = 0.8
+  # VBT track on Metal3, over the tail row's base strips
+  VBT_Y = FRAME["vbt_y"]
+  VBT_WIDTH = FRAME["vbt_width"]
+  raise "frame.json: VBT must lie on the tail row's base strips" unless (VBT_Y - (TAIL_ROW - 1.14)).abs < 1e-9
 
   # signal tracks on Metal2: pair k has P at TRACKS[k][0], N at TRACKS[k][1]
-  TRACK_WIDTH = 0.8
-  TRACKS = [[34.4, 32.8], [30.8, 29.2], [27.2, 25.6], [23.6, 22.0]]
+  TRACK_WIDTH = FRAME["track_width"]
+  TRACKS = FRAME["tracks"]
+  PIN_LENGTH = FRAME["pin_length"]
 
   # GDS layers
   LAYERS = {
@@ -340,9 +347,8 @@ module Knit
       half = TRACK_WIDTH / 2.0
       edge_x = edge == :left ? 0.0 : @width
       rect("Metal2", edge_x, y - half, x, y + half)
-      stub = 1.0
-      x1 = edge == :left ? 0.0 : @width - stub
-      pin(name, "Metal2", RBA::DBox::new(x1, y - half, x1 + stub, y + half))
+      x1 = edge == :left ? 0.0 : @width - PIN_LENGTH
+      pin(name, "Metal2", RBA::DBox::new(x1, y - half, x1 + PIN_LENGTH, y + half))
       y
     end
 

@@ -1,0 +1,394 @@
+knit-slice specification
+========================
+
+knit-slice is a current-mode logic (CML) cell kit for IHP SG13G2, built from
+npn13G2 HBTs, rppd resistors and ptap1 rings. Its leaf cells are slices of one
+frame that you abut into rows. Its first block, knit_ser4, is a 4:1 serialiser
+tiled from those slices. The circuits follow the clocked-selector core of
+"Development of integrated analog multiplexers for broadband transmission
+systems in SiGe bipolar technology" (sections 4.1 to 4.3 and 6.3), re-sized for
+npn13G2. Every device is sized by its emitter count Nx alone, with the kit's
+default emitter of 0.07 um by 0.9 um.
+
+This document states what the kit must meet. The figures it measures are in
+the datasheets, and ``signoff run signoff/knit.toml`` judges every row below.
+
+
+Supplies and operating range
+----------------------------
+
+The kit runs from one negative supply. VCC is ground, and every level is
+quoted against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Value
+     - Where
+   * - VCC
+     - 0 V
+     - TopMetal2 rail along the top edge of each slice
+   * - VEE
+     - -4.2 V, within 3 %
+     - TopMetal1 rail along the bottom edge, the substrate and every ptap1 ring
+   * - VBT
+     - VEE + VRE + VBE, with VRE about 0.3 V
+     - Metal3 track, the tail-current bias of every slice
+   * - BIAS
+     - about -0.15 V
+     - base-stage bias, made inside each slice by a divider from VCC to VEE
+
+The operating range is a junction temperature of 0 C to 100 C with VEE
+within 3 % of -4.2 V. The kit's CMOS cells share VEE as their ground, because
+they tie the substrate to VSS.
+
+Benches and ``signoff`` see the same circuit shifted up by the magnitude of VEE. VEE is at
+0 V and VCC is at the corner's ``vdd``, so a level of -0.3 V reads as
+``vdd - 0.3``.
+
+VEE = -4.2 V is a first estimate. The stack table fixes VEE and VRE from the
+VCE and VBC of every device at the floor and at the ceiling given below. Until
+it exists, the VCE and VBC rows stay open.
+
+
+Levels and swing
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - High
+     - Low
+     - Used for
+   * - L0, the line
+     - 0 V
+     - -0.30 V
+     - slice inputs and outputs
+   * - base-stage emitters
+     - about -1.05 V
+     -
+     - collectors of every switch that drives a line
+   * - L1
+     - -VBE
+     - -VBE - 0.30 V
+     - upper switching pairs, the selector clock
+   * - L2
+     - -2 VBE
+     - -2 VBE - 0.30 V
+     - lower switching pairs, the latch clock, the selector data, knit_ef's output
+   * - tail
+     - VEE + VRE
+     -
+     - emitters of every tail source
+
+The nominal swing of a line is 300 mV single-ended, 600 mVppd, and never more
+than 350 mV single-ended. A line's swing is its output current times RL.
+
+Every npn13G2, in every static state of every slice, at 0 C and 100 C with VEE
+3 % low and 3 % high, at both corners, keeps
+
+* VCE at or below 1.6 V, the typical BVCEO and the model card's vce_max, and
+* VBC at or below +0.3 V, so that no device saturates.
+
+The deepest stack, the selector's, sets two bounds on VEE. At the floor (0 C,
+VEE low, data low) the tail source keeps VBC at or below +0.3 V, so
+``|VEE| >= 4 VBE(cold) + VRE``. At the ceiling (100 C, VEE high, data high) it keeps
+VCE at or below 1.6 V, so ``|VEE| <= 3 VBE(hot) + 1.6 V + VRE``. Slices with
+shallower stacks take up the spare voltage in collector diodes or
+resistor-biased followers, since a common VBT puts every tail emitter at the
+same potential.
+
+
+The line between slices
+-----------------------
+
+A differential line joins exactly one output to exactly one input.
+
+* An output is the pair of open collectors of a base stage, which steers the
+  slice's output current. Every switch that drives a line does so through a
+  base stage biased near -0.15 V, so that the switch that is off never sees
+  2 VBE across it.
+* An input carries the line's load, RL = 100 ohm from each side to VCC, drawn
+  as rppd w = 2 um, l = 0.5 um, in parallel with the bases of its followers.
+* You never tap a line twice. A slice that feeds several inputs has one output
+  pair for each.
+* knit_ef is the one exception. Its output is a low-impedance follower output
+  at L2 for taps that are no knit input, and its output pins lie off the line
+  tracks.
+
+Liberty and Verilog treat each pair as two pins, A and A_N, that switch
+together. ``signoff`` is told so by ``legal`` and is given the reduced swing
+by ``levels``.
+
+
+Fixtures
+--------
+
+Until knit_bias exists, every bench and every ``signoff`` check drives VBT
+from one replica: an ideal 1 mA reference from VCC into a diode-connected
+npn13G2 (Nx = 1) with the tails' emitter resistor, rppd w = 1 um, l = 1 um,
+to VEE. VBT then tracks VBE over temperature as the bias cell will. A tail
+of Nx emitters has an emitter resistor Nx times as wide and carries Nx mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixture
+     - Where
+     - What
+   * - replica
+     - VBT of every slice
+     - 1 mA into npn13G2 Nx = 1 over rppd 1 um by 1 um
+   * - line load
+     - every line output checked on its own
+     - RL, rppd 2 um by 0.5 um, from each side to VCC
+   * - follower load
+     - knit_ef's Y and Y_N
+     - 20 fF from each side to VCC
+
+
+The slice frame
+---------------
+
+Every slice is drawn on one frame, defined once in ``layout/knit_frame.rb``.
+Slices abut at column edges with no spacing, and rows stack by mirroring in
+y so that two rows share a rail edge. Coordinates are in um from the lower
+left corner of the outline, which is drawn on prBoundary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - height
+     - 50
+   * - width
+     - a whole number of 5 um columns
+   * - VEE rail
+     - TopMetal1, y 0 to 8, edge to edge
+   * - VCC rail
+     - TopMetal2, y 42 to 50, edge to edge
+   * - VBT track
+     - Metal3, 0.8 wide, centred at y 3.86, edge to edge
+   * - signal tracks
+     - four Metal2 pairs, 0.8 wide, P above N, 1.6 from P to N, 3.6 from pair to pair
+   * - track pair 0
+     - P at y 34.4, N at y 32.8
+   * - track pairs 1 to 3
+     - P at y 30.8, 27.2 and 23.6, N 1.6 below each
+   * - ring
+     - ptap1, 0.78 wide, centred on the outline
+   * - tail row
+     - npn13G2 origins at y 5.0, so that the base strips lie under VBT
+   * - device rows
+     - 6.21 apart when two rows share a leg of the npn13G2 substrate rings
+
+An input enters at the left edge on track pair 0 and the output leaves the
+right edge on the same pair, where the next slice's input enters. A track that
+a slice does not use is kept free of Metal2 across the whole slice, so that
+the tiler can run a line through it. Every port is labelled on its metal in
+the top cell. Pins are 1 um long at the edge.
+
+.. list-table:: Metal use
+   :header-rows: 1
+
+   * - Metal
+     - Carries
+   * - Metal1
+     - device wiring inside a slice, the ring
+   * - Metal2
+     - signal tracks, npn13G2 emitters
+   * - Metal3
+     - VBT, and wiring that crosses the tracks
+   * - Metal4
+     - connections between rows on the column grid, and knit_ef's output pins
+   * - Metal5
+     - supply straps up to the rails
+   * - TopMetal1, TopMetal2
+     - the VEE and VCC rails
+
+Resistor bodies lie off the signal tracks.
+
+
+Slices
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Ports
+     - State
+   * - knit_ef
+     - emitter follower to L2
+     - A, A_N, Y, Y_N, VCC, VEE, VBT
+     - built
+   * - knit_buf
+     - CML buffer
+     - A, A_N, Y, Y_N, VCC, VEE, VBT
+     - built
+   * - knit_latch
+     - D-latch, transparent while CK is high
+     - D, D_N, CK, CK_N, Q, Q_N, VCC, VEE, VBT
+     - not built
+   * - knit_sel2
+     - clocked 2:1 selector, Y = CK ? D1 : D0
+     - D0, D0_N, D1, D1_N, CK, CK_N, Y, Y_N, VCC, VEE, VBT
+     - not built
+   * - knit_div2
+     - static divide-by-2, Q0 from the master, Q1 and Q2 from the slave
+     - CK, CK_N, Q0, Q0_N, Q1, Q1_N, Q2, Q2_N, VCC, VEE, VBT
+     - not built
+   * - knit_ckbuf
+     - clock buffer with duty-cycle trim, four outputs
+     - A, A_N, OFS, OFS_N, Y0 to Y3 with their _N, VCC, VEE, VBT
+     - not built
+   * - knit_bias
+     - tail-current bias
+     - VBT, VCC, VEE, IREF
+     - not built
+   * - knit_c2c
+     - CMOS-to-CML input buffer
+     - A, VDD, Y, Y_N, VCC, VEE, VBT
+     - not built
+   * - knit_term50
+     - termination of an off-chip input
+     - P, N, VCC
+     - not built
+   * - knit_row5
+     - abutted row of the five central slices, knit_ef last
+     - as abutment joins them
+     - not built
+   * - knit_ser4
+     - 4:1 serialiser macro
+     - D0 to D3, CK, OFS, Y, CK4O with their _N, VCC, VEE, VBT
+     - not built
+
+knit_pkdet and knit_ser8 follow in the next release.
+
+knit_ef
+~~~~~~~
+
+Two follower stages take the line to L2 for taps that are no knit input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Value
+     - Note
+   * - RL
+     - 100 ohm a side
+     - line load
+   * - first followers
+     - Nx = 1, 1 mA
+     - collectors at VCC
+   * - second followers
+     - Nx = 1, 1 mA
+     - collectors under one shared diode, Nx = 2, so that VCE stays under 1.6 V
+   * - tails
+     - Nx = 1, 1 mA, four
+     - two collector diodes under each first follower, one under each second
+
+knit_ef's output pins are Metal4 rectangles above the tracks at x 15.0 and
+30.0, off every line track, so abutment never joins the output to a line
+input. It stands last in knit_row5.
+
+knit_buf
+~~~~~~~~
+
+A follower pair takes the line to L1, where one current switch steers the
+tail into a base stage that drives the next line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Value
+     - Note
+   * - RL
+     - 100 ohm a side
+     - line load
+   * - followers
+     - Nx = 1, about 1 mA
+     - biased by rppd 0.5 um by 6 um to VEE, so they need no tail source
+   * - switch
+     - Nx = 2 a side
+     -
+   * - tail
+     - Nx = 3, 3 mA
+     - with one collector diode, Nx = 3, for the spare VBE
+   * - base stage
+     - Nx = 2 a side
+     - bases at BIAS
+   * - BIAS divider
+     - rppd 0.5 um by 0.7 um to VCC, 0.5 um by 26 um to VEE
+     - about -0.15 V
+
+Slices not built yet
+~~~~~~~~~~~~~~~~~~~~
+
+The rules below bind the slices and the macro when they are built.
+
+knit_term50
+   knit_term50 is 100 ohm of rppd a side to VCC, drawn as RL, so that
+   together with the input's own load it terminates an off-chip line in
+   50 ohm a side. You place it only on a slice input driven from off the
+   chip, never on a line between slices. It is sized against all the
+   resistance from the input to AC ground, knit_ckbuf's offset resistors
+   included when OFS is held by a source. Row ``term50_rin`` checks it on a
+   knit_ckbuf input.
+
+knit_ser4 inputs
+   knit_ser4 registers D0 to D3 together on the falling edge of CK4O, the
+   edge at which SEL_B turns to D3, and holds D2 and D3 in latches that open
+   while CK4O is high. Each line then changes only while its first-stage
+   selector passes the other input, and the first-stage outputs move only on
+   Q0 and Q1. The register's clock-to-output delay is below 1 UI. You launch
+   each word from CK4O and keep the setup and hold of rows ``ser4_setup`` and
+   ``ser4_hold`` against the falling CK4O edge. The serial order and the
+   retiming margin are run with the words launched at both limits.
+
+knit_ser4 clock-to-output mismatch
+   The mismatch is the skew of mixer 2 against mixer 1 in SEL_F, read from
+   Y - Y_N while LA and LB hold one level. It is the signed glitch area in
+   the half CK period around the rising edge, less that around the falling
+   edge, divided by twice the resting level of Y - Y_N in the same run, which
+   is one full differential step of 600 mV nominal. It is read once with LA
+   and LB high and once low, and the two readings are averaged, so that clock
+   feedthrough that does not follow the data cancels. The bench runs CK at
+   4 GHz with the edges of the 32 GHz clock, so that each glitch settles
+   inside its half period.
+
+
+Corners and verification
+------------------------
+
+``signoff run signoff/knit.toml`` runs every row at each corner on the
+netlist extracted from the layout. The limits live in
+``signoff/knit.limits.toml``, and the tables below are generated from it. A
+row whose cell or bench is not built yet stands in ``signoff/pending`` with
+its reason.
+
+The VCE and VBC rows also run at 0 C and 100 C with VEE 3 % low (4.074 V)
+and 3 % high (4.326 V). The maximum toggle rates are the macro's need at the
+specification rate of 64 Gb/s, with CK at 32 GHz, and the goal of 100 Gb/s is
+a row that is printed and does not bind.
+
+.. include:: spec_rows.rst
+
+The planted faults, each a patch applied to a copy and each opening with a
+line that says it is a deliberate test bug, wait for their parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Must fail
+   * - one extra wire segment on one mixer's clock branch of SEL_F
+     - ``ser4_mismatch``
+   * - the two data inputs of SEL_A swapped, in schematic and layout alike
+     - ``ser4_order``

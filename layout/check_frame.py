@@ -1,0 +1,111 @@
+"""Frame check of a slice's LEF."""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+FRAME = Path(__file__).with_name("frame.json")
+TOLERANCE = 0.0005
+
+# line ports of each built slice: edge and track pair, or "off" for a
+# follower output that must stay off every line track
+LINES = {
+    "knit_ef": {"A": ("left", 0, 0), "A_N": ("left", 0, 1), "Y": "off", "Y_N": "off"},
+    "knit_buf": {"A": ("left", 0, 0), "A_N": ("left", 0, 1), "Y": ("right", 0, 0), "Y_N": ("right", 0, 1)},
+}
+
+
+def parse(text):
+    """Return the macro's name, size and pin rectangles by layer."""
+    macro = re.search(r"^MACRO (\S+)", text, re.M)
+    size = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M)
+    if not macro or not size:
+        raise ValueError("the LEF has no MACRO or no SIZE")
+    pins = {}
+    for match in re.finditer(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", text, re.M | re.S):
+        rects = []
+        layer = None
+        for line in match.group(2).splitlines():
+            words = line.split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif words[:1] == ["RECT"]:
+                if layer is None or len(words) != 6:
+                    raise ValueError(f"garbled RECT in PIN {match.group(1)}: {line.strip()}")
+                rects.append((layer, *map(float, words[1:5])))
+        if not rects:
+            raise ValueError(f"PIN {match.group(1)} has no RECT")
+        pins[match.group(1)] = rects
+    return macro.group(1), float(size.group(1)), float(size.group(2)), pins
+
+
+def near(a, b):
+    return abs(a - b) <= TOLERANCE
+
+
+def covers(rects, layer, x1, y1, x2, y2):
+    """True if one rectangle on layer covers the box."""
+    return any(r[0] == layer and r[1] <= x1 + TOLERANCE and r[2] <= y1 + TOLERANCE
+               and r[3] >= x2 - TOLERANCE and r[4] >= y2 - TOLERANCE for r in rects)
+
+
+def faults(text, frame, lines):
+    """List what in a slice's LEF breaks the frame."""
+    name, width, height, pins = parse(text)
+    found = []
+
+    # outline
+    if not near(height, frame["height"]):
+        found.append(f"{name}: height {height:g} is not {frame['height']:g}")
+    columns = width / frame["column"]
+    if width <= 0 or not near(width, round(columns) * frame["column"]):
+        found.append(f"{name}: width {width:g} is no whole number of {frame['column']:g} um columns")
+
+    # rails and VBT, edge to edge
+    rails = [("VEE", "TopMetal1", frame["vee_rail"]), ("VCC", "TopMetal2", frame["vcc_rail"]),
+             ("VBT", "Metal3", [frame["vbt_y"] - frame["vbt_width"] / 2, frame["vbt_y"] + frame["vbt_width"] / 2])]
+    for pin, layer, (y1, y2) in rails:
+        if not covers(pins.get(pin, []), layer, 0.0, y1, width, y2):
+            found.append(f"{name}: {pin} does not run edge to edge on {layer} at y {y1:g} to {y2:g}")
+
+    # line ports
+    half = frame["track_width"] / 2
+    track_ys = [y for pair in frame["tracks"] for y in pair]
+    for pin, where in lines.items():
+        rects = pins.get(pin)
+        if rects is None:
+            found.append(f"{name}: no PIN {pin}")
+            continue
+        if where == "off":
+            for layer, x1, y1, x2, y2 in rects:
+                on_track = layer == "Metal2" and any(y1 < y + half and y2 > y - half for y in track_ys)
+                at_edge = x1 <= TOLERANCE or x2 >= width - TOLERANCE
+                if on_track or at_edge:
+                    found.append(f"{name}: {pin} is on a line track or at an edge")
+            continue
+        edge, pair, side = where
+        y = frame["tracks"][pair][side]
+        x1 = 0.0 if edge == "left" else width - frame["pin_length"]
+        if not covers(rects, "Metal2", x1, y - half, x1 + frame["pin_length"], y + half):
+            found.append(f"{name}: {pin} is not on track pair {pair} at the {edge} edge, y {y:g}")
+    return found
+
+
+def main():
+    frame = json.loads(FRAME.read_text())
+    bad = 0
+    for path in sys.argv[1:]:
+        text = Path(path).read_text()
+        name = parse(text)[0]
+        if name not in LINES:
+            sys.exit(f"check_frame: {name} has no entry in LINES")
+        for fault in faults(text, frame, LINES[name]):
+            print(f"check_frame: {fault}")
+            bad += 1
+        print(f"check_frame: {path} checked")
+    sys.exit(1 if bad else 0)
+
+
+if __name__ == "__main__":
+    main()

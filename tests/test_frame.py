@@ -1,0 +1,85 @@
+"""Frame check of the committed LEF views."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import check_frame  # noqa: E402
+
+FRAME = json.loads((ROOT / "layout" / "frame.json").read_text())
+BUF = (ROOT / "lef" / "knit_buf.lef").read_text()
+EF = (ROOT / "lef" / "knit_ef.lef").read_text()
+
+
+def test_committed_views_keep_the_frame():
+    for path in sorted((ROOT / "lef").glob("*.lef")):
+        text = path.read_text()
+        name = check_frame.parse(text)[0]
+        print(f"checking {path.name}")
+        assert check_frame.faults(text, FRAME, check_frame.LINES[name]) == []
+
+
+def test_command_line_passes_on_committed_views():
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "check_frame.py")] + sorted(str(p) for p in (ROOT / "lef").glob("*.lef")),
+                            capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0
+
+
+def edited(text, old, new):
+    assert old in text, old
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("size, expected", [
+    ("SIZE 45.000 BY 50.000 ;", None),
+    ("SIZE 45.001 BY 50.000 ;", "whole number"),
+    ("SIZE 44.999 BY 50.000 ;", "whole number"),
+    ("SIZE 45.000 BY 50.001 ;", "height"),
+    ("SIZE 45.000 BY 49.999 ;", "height"),
+])
+def test_outline_just_past_the_limits(size, expected):
+    print(f"outline {size}")
+    found = check_frame.faults(edited(BUF, "SIZE 45.000 BY 50.000 ;", size), FRAME, check_frame.LINES["knit_buf"])
+    if expected is None:
+        # a width a column more or less still fits; the VBT pin then misses the new edge
+        assert not [f for f in found if "height" in f or "whole number" in f]
+    else:
+        assert any(expected in f for f in found)
+
+
+def test_output_pin_a_little_off_its_track():
+    print("Y moved 0.01 um down")
+    text = edited(BUF, "RECT 44.000 34.000 45.000 34.800 ;", "RECT 44.000 33.990 45.000 34.790 ;")
+    assert any("Y is not on track pair 0" in f for f in check_frame.faults(text, FRAME, check_frame.LINES["knit_buf"]))
+
+
+def test_follower_output_on_a_track_fails():
+    print("knit_ef's Y drawn as a Metal2 pin on track pair 1")
+    start = EF.index("PIN Y\n")
+    end = EF.index("END Y\n", start)
+    pin = EF[start:end]
+    moved = pin.split("LAYER")[0] + "LAYER Metal2 ;\n        RECT 20.000 30.400 21.000 31.200 ;\n    END\n  "
+    text = EF[:start] + moved + EF[end:]
+    assert any("Y is on a line track" in f for f in check_frame.faults(text, FRAME, check_frame.LINES["knit_ef"]))
+
+
+def test_missing_vbt_fails():
+    print("VBT removed")
+    start = BUF.index("PIN VBT\n")
+    end = BUF.index("END VBT\n", start) + len("END VBT\n")
+    text = BUF[:start] + BUF[end:]
+    assert any("VBT does not run edge to edge" in f for f in check_frame.faults(text, FRAME, check_frame.LINES["knit_buf"]))
+
+
+def test_garbled_lef_fails():
+    print("no SIZE")
+    with pytest.raises(ValueError):
+        check_frame.parse(BUF.replace("SIZE", "SIZ"))
+    with pytest.raises(ValueError):
+        check_frame.parse(edited(BUF, "RECT 0.000 34.000 1.000 34.800 ;", "RECT 0.000 34.000 1.000 ;"))

@@ -1,0 +1,51 @@
+"""Generated specification tables."""
+
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATOR = ROOT / "doc" / "spec_rows.py"
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(GENERATOR), *map(str, arguments)], capture_output=True, text=True)
+
+
+def test_committed_tables_equal_the_generated_ones(tmp_path):
+    print("regenerating doc/spec_rows.rst")
+    target = tmp_path / "spec_rows.rst"
+    assert run(ROOT / "signoff" / "knit.limits.toml", target).returncode == 0
+    assert target.read_text() == (ROOT / "doc" / "spec_rows.rst").read_text()
+
+
+def test_every_row_is_in_the_tables():
+    text = (ROOT / "doc" / "spec_rows.rst").read_text()
+    limits = tomllib.loads((ROOT / "signoff" / "knit.limits.toml").read_text())
+    names = [row["name"] for row in limits["spec"]]
+    print(f"{len(names)} rows")
+    assert names and all(f"``{name}``" in text for name in names)
+
+
+def test_garbled_limits_fail(tmp_path):
+    print("a row without a bound, and a file that is no TOML")
+    source = tmp_path / "limits.toml"
+    source.write_text('[[corner]]\nname = "tt"\ntemp = 27\nvdd = 4.2\n[[spec]]\nname = "x"\nfigure = "b.x"\ncell = "c"\nabout = "a"\n')
+    result = run(source, tmp_path / "out.rst")
+    assert result.returncode != 0 and "no bound" in result.stderr
+    source.write_text("[[spec]\n")
+    assert run(source, tmp_path / "out.rst").returncode != 0
+
+
+def test_bounds_read_in_words(tmp_path):
+    print("min only, max only, both")
+    source = tmp_path / "limits.toml"
+    source.write_text('[[corner]]\nname = "tt"\ntemp = 27\nvdd = 4.2\n'
+                      '[[spec]]\nname = "a"\nfigure = "b.a"\ncell = "c"\nabout = "x"\nmin = 2\nunit = "V"\n'
+                      '[[spec]]\nname = "b"\nfigure = "b.b"\ncell = "c"\nabout = "x"\nmax = 3\nunit = "V"\n'
+                      '[[spec]]\nname = "c"\nfigure = "b.c"\ncell = "c"\nabout = "x"\nmin = 1\nmax = 5\nunit = "V"\n')
+    target = tmp_path / "out.rst"
+    assert run(source, target).returncode == 0
+    text = target.read_text()
+    assert "at least 2 V" in text and "at most 3 V" in text and "1 to 5 V" in text
