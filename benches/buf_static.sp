@@ -23,7 +23,7 @@ X1 A A_N Y Y_N VCC VEE VBT knit_buf
 XLOAD_P VCC Y VEE rppd w=2e-6 l=0.5e-6
 XLOAD_N VCC Y_N VEE rppd w=2e-6 l=0.5e-6
 
-.save v(Y) v(Y_N) @q.x1.xqtail.qnpn13g2[ic]
+.save v(Y) v(Y_N) @q.x1.xqtail.qnpn13g2[ic] @q.x1.xqfollow_p.qnpn13g2[ic] @q.x1.xqfollow_n.qnpn13g2[ic]
 .tran 10p 100n
 
 .control
@@ -40,6 +40,12 @@ meas tran y_n_low avg v(Y_N) from=90n to=100n
 meas tran ic_xqtail_high avg @q.x1.xqtail.qnpn13g2[ic] from=40n to=50n
 meas tran ic_xqtail_low avg @q.x1.xqtail.qnpn13g2[ic] from=90n to=100n
 
+* follower currents in both states
+meas tran ic_xqfollow_p_high avg @q.x1.xqfollow_p.qnpn13g2[ic] from=40n to=50n
+meas tran ic_xqfollow_p_low avg @q.x1.xqfollow_p.qnpn13g2[ic] from=90n to=100n
+meas tran ic_xqfollow_n_high avg @q.x1.xqfollow_n.qnpn13g2[ic] from=40n to=50n
+meas tran ic_xqfollow_n_low avg @q.x1.xqfollow_n.qnpn13g2[ic] from=90n to=100n
+
 * name the cell for tail_check.py
 echo "bench cell knit_buf"
 
@@ -52,6 +58,16 @@ let tail_xqtail_ma = 1000*ic_xqtail_high
 echo "tail_xqtail_ma = $&tail_xqtail_ma"
 let tail_xqtail_ma = 1000*ic_xqtail_low
 echo "tail_xqtail_ma = $&tail_xqtail_ma"
+
+* resistor-biased follower currents in mA, one line per state
+let follower_xqfollow_p_ma = 1000*ic_xqfollow_p_high
+echo "follower_xqfollow_p_ma = $&follower_xqfollow_p_ma"
+let follower_xqfollow_p_ma = 1000*ic_xqfollow_p_low
+echo "follower_xqfollow_p_ma = $&follower_xqfollow_p_ma"
+let follower_xqfollow_n_ma = 1000*ic_xqfollow_n_high
+echo "follower_xqfollow_n_ma = $&follower_xqfollow_n_ma"
+let follower_xqfollow_n_ma = 1000*ic_xqfollow_n_low
+echo "follower_xqfollow_n_ma = $&follower_xqfollow_n_ma"
 .endc
 
 .end

@@ -162,3 +162,126 @@ Findings on the plan
        script reads 0.600 ps at both levels.
      - ``ser4_mismatch`` and tests of the measurement on waveforms of known
        skew, pending with the bench.
+
+
+Findings on the specification
+-----------------------------
+
+A review of the specification, as amended by R13 to R15 and by knit_ef and
+knit_buf, read the requirements, the plan and the specification and nothing
+else of the project. It rebuilt the circuits from the values the
+specification states and ran them before layout. Its scripts and what they
+printed are in ``doc/review/specification``, where ``run.sh NAME.py`` runs
+one of them again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or why none
+     - Covered by
+   * - R16
+     - blocker
+     - Every tail on VBT takes its base current out of the replica's ideal
+       1 mA, so VBT sags as tails are added. At ss and 100 C one replica
+       feeding 99 mA of tails, about knit_ser4's count, leaves them 28.5 %
+       low and the swing at 449 mVppd (``output/errors.out``). knit_bias
+       fails alike if it copies the fixture.
+     - The replica serves one slice's tails, at most 12 mA, where the study
+       finds them 4.9 % low. knit_bias supplies the base currents from VCC,
+       keeps its own devices within the limits and states its largest load.
+       knit_ser4 gives each row its own knit_bias or stays below that load.
+     - ``ef_tail`` and ``buf_tail`` at tt, ss and ff, met. ``bias_tail`` at
+       the stated load and ``ser4_tail`` on the whole macro, pending.
+   * - R17
+     - serious
+     - The mismatch figure is signed but the row had only a maximum, so
+       mixer 2 early by 0.6 ps passed, and a fault on mixer 1's branch could
+       never fail it. Divided by +600 mV instead of the resting values, the
+       average of the two data levels leaves only the clock feedthrough, 0.576
+       ps for any skew (``output/mismatch_calc.out``).
+     - The figure is written out once, as the difference of the two runs'
+       areas over twice the difference of their resting values, positive
+       when mixer 2 is late. The row bounds it on both sides, and the
+       planted segment lies on mixer 2's branch.
+     - ``ser4_mismatch``, two-sided, and tests of the measurement on waveforms
+       of +0.6 ps, -0.6 ps and no skew with unequal feedthrough, pending with
+       the bench.
+   * - R18
+     - serious
+     - knit_term50 and RL both return to VCC, so an AC-coupled clock centres
+       on VCC, 0.15 V above the line's mean. With knit_buf's input stage as a
+       stand-in for knit_ckbuf's, the switch's VBC reaches +0.33 V and the
+       tail's VCE 1.645 V (``output/acinput.out``).
+     - An off-chip input keeps the line's levels within 0.1 V, mean -0.25 V
+       to -0.05 V. A source centred on VCC needs a termination that returns
+       0.15 V below VCC. The VCE and VBC rows of a slice with an off-chip
+       input run at both ends of that window.
+     - ``ckbuf_vce`` and ``ckbuf_vbc``, pending.
+   * - R19
+     - serious
+     - The register of R13 needs ten latch clocks at R/4, but every output of
+       knit_div2 and knit_ckbuf is taken and no line may be tapped twice.
+       Built from two knit_ckbuf stages, its delay may reach 26 ps, 1.66 UI,
+       and the least retiming margin falls to 17 % (``output/timeline.out``).
+     - The register and its half-word latches are one slice, knit_reg4, with
+       its clock fanned out inside. Its clock is a fourth divider output, Q3,
+       matched to Q2. Rows bound its delay to 0.8 UI and the race of its
+       half-word latches.
+     - ``reg4_delay``, ``reg4_race`` and ``plan:cell:knit_reg4``, pending.
+   * - R20
+     - serious
+     - A macro-sized netlist of 449 npn13G2 took 526 CPU s for 5 ns of PRBS7
+       with ngspice's default solver and 107 CPU s with KLU, the two 0.0015 mV
+       apart (``output/chain.out``). The macro's rows as specified would need
+       about 165 or 33 CPU minutes against 25 for all rows.
+     - The macro's benches run with KLU, compared once with the default
+       solver. Setup and hold run pass or fail at their limits and one step
+       beyond. The macro's rows get their own budget line, measured on the
+       netlist with resistance.
+     - The step table of ``.ci/run``. The knit_ser4 rows, pending.
+   * - R21
+     - minor
+     - The benches set the die's temperature while the model heats each
+       junction by 10 K to 15 K. At a true 0 C junction the floor margin at
+       ss is 44 mV, not about 0.1 V, partly because VRE is 0.32 V to 0.34 V
+       (``output/selfheat.out``).
+     - The specification says that the benches set the die's temperature. The
+       stack table gives the floor margin also with self-heating off, and VRE
+       as the replica sets it.
+     - ``plan:view:stack_table``, pending.
+   * - R22
+     - minor
+     - knit_buf's resistor-biased followers carry 0.82 mA to 1.09 mA over the
+       points, and no row bounded them (``output/follower_current.out``).
+     - Rows bound each follower's current to 0.75 mA to 1.25 mA at every
+       corner, and ``buf_tail`` covers the tail source alone.
+     - ``buf_follower_p`` and ``buf_follower_n``, met at tt, ss and ff.
+   * - R23
+     - minor
+     - Only tt and ss were run, while low limits, terminations and hold races
+       are worst at fast models and low resistance. With rppd at res_bcs and
+       0 C and 1 kohm offset resistors, knit_term50 on a knit_ckbuf input gives
+       44.8 ohm, under 45 ohm.
+     - A third corner, ff, with the fast models, 0 C and VEE 3 % high, for
+       every row. knit_ckbuf's offset resistors are at least 2 kohm a side.
+     - Every row at ff. The built slices' logic and rows pass there.
+       ``term50_rin``, pending.
+   * - R24
+     - minor
+     - knit_ef's Metal4 output pins lie on the column grid that carries
+       Metal4 between rows, so a tiler route through that column shorts them.
+     - A Metal4 pin reserves its column over its slice, and the tiler runs
+       only the pin's own net there.
+     - LVS of knit_row5 with a Metal4 route through each column, pending with
+       ``plan:cell:knit_row5``.
+
+The same review ran these cases without a failure. The VCE and VBC of knit_buf
+and knit_ef stayed within 1.549 V and +0.220 V at 0 C, 27 C and 100 C with
+VEE low, nominal and high (``output/headroom.out``). The BIAS divider gave
+-0.153 V at tt, 27 C and nominal VEE, in the same run. The frame's row pitch of 6.21 um and the base strips under VBT
+match the kit's npn13G2. The register of R13 kept the word order at every
+register delay tried.

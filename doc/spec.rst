@@ -43,6 +43,12 @@ The operating range is a junction temperature of 0 C to 100 C with VEE
 within 3 % of -4.2 V. The kit's CMOS cells share VEE as their ground, because
 they tie the substrate to VSS.
 
+The benches set the temperature of the die. The kit's npn13G2 model includes
+self-heating, so a device's junction runs up to about 15 K above it. The
+stack table therefore gives the floor margin also with self-heating off, so
+that a junction at exactly 0 C is covered, and it states VRE as the replica
+sets it at each point rather than as 0.3 V.
+
 Benches and ``signoff`` see the same circuit shifted up by the magnitude of VEE. VEE is at
 0 V and VCC is at the corner's ``vdd``, so a level of -0.3 V reads as
 ``vdd - 0.3``.
@@ -118,6 +124,14 @@ A differential line joins exactly one output to exactly one input.
   at L2 for taps that are no knit input, and its output pins lie off the line
   tracks.
 
+An input driven from off the chip keeps the line's levels. Each side sits
+within 0.1 V of the nominal levels, so its mean lies between -0.25 V and
+-0.05 V. A source that is AC-coupled, or that centres on VCC, sits 0.15 V
+high and breaks the VBC and VCE limits of the input stage. Such a source
+needs a termination that returns to a level 0.15 V below VCC, which knit_term50
+does not provide. The VCE and VBC rows of a slice that takes an off-chip input
+also run with its input mean at both ends of that window.
+
 Liberty and Verilog treat each pair as two pins, A and A_N, that switch
 together. ``signoff`` is told so by ``legal`` and is given the reduced swing
 by ``levels``.
@@ -131,6 +145,15 @@ from one replica: an ideal 1 mA reference from VCC into a diode-connected
 npn13G2 (Nx = 1) with the tails' emitter resistor, rppd w = 1 um, l = 1 um,
 to VEE. VBT then tracks VBE over temperature as the bias cell will. A tail
 of Nx emitters has an emitter resistor Nx times as wide and carries Nx mA.
+
+The base currents of the tails come out of the 1 mA, so VBT sags as the load
+on it grows. The replica serves one slice's tails, at most 12 mA of them. The
+review study in ``doc/review/specification`` finds the tails 4.9 % low at ss
+and 100 C with 12 mA on one replica, and 28.5 % low with 99 mA. knit_bias
+therefore supplies the base currents of the tails it feeds from VCC and not
+from its reference, keeps every device of its own within the VCE and VBC
+limits, and states the largest tail current it may feed. knit_ser4 gives
+each row its own knit_bias, or stays below that load on one.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +232,9 @@ the top cell. Pins are 1 um long at the edge.
    * - TopMetal1, TopMetal2
      - the VEE and VCC rails
 
-Resistor bodies lie off the signal tracks.
+Resistor bodies lie off the signal tracks. A Metal4 pin inside a slice
+reserves its column over that slice, and the tiler runs only the pin's own
+net in that column there.
 
 
 Slices
@@ -239,8 +264,12 @@ Slices
      - D0, D0_N, D1, D1_N, CK, CK_N, Y, Y_N, VCC, VEE, VBT
      - not built
    * - knit_div2
-     - static divide-by-2, Q0 from the master, Q1 and Q2 from the slave
-     - CK, CK_N, Q0, Q0_N, Q1, Q1_N, Q2, Q2_N, VCC, VEE, VBT
+     - static divide-by-2, Q0 from the master, Q1, Q2 and Q3 from the slave
+     - CK, CK_N, Q0 to Q3 with their _N, VCC, VEE, VBT
+     - not built
+   * - knit_reg4
+     - input register of knit_ser4, four bits and two half-word latches
+     - D0 to D3, CK, Q0 to Q3, each with _N, VCC, VEE, VBT
      - not built
    * - knit_ckbuf
      - clock buffer with duty-cycle trim, four outputs
@@ -314,13 +343,16 @@ tail into a base stage that drives the next line.
      - line load
    * - followers
      - Nx = 1, about 1 mA
-     - biased by rppd 0.5 um by 6 um to VEE, so they need no tail source
+     - biased by rppd 0.5 um by 6 um to VEE, so they need no tail source.
+       Their current spreads with rppd, VEE and temperature, and rows
+       ``buf_follower_p`` and ``buf_follower_n`` bound it.
    * - switch
      - Nx = 2 a side
      -
    * - tail
      - Nx = 3, 3 mA
-     - with one collector diode, Nx = 3, for the spare VBE
+     - with one collector diode, Nx = 3, for the spare VBE. Row ``buf_tail``
+       covers this source alone.
    * - base stage
      - Nx = 2 a side
      - bases at BIAS
@@ -338,30 +370,51 @@ knit_term50
    together with the input's own load it terminates an off-chip line in
    50 ohm a side. You place it only on a slice input driven from off the
    chip, never on a line between slices. It is sized against all the
-   resistance from the input to AC ground, knit_ckbuf's offset resistors
-   included when OFS is held by a source. Row ``term50_rin`` checks it on a
-   knit_ckbuf input.
+   resistance from the input to AC ground. knit_ckbuf's offset resistors,
+   which lie in parallel with the line when OFS is held by a source, are
+   therefore at least 2 kohm a side. Row ``term50_rin`` checks it on a
+   knit_ckbuf input, at the fast corner too.
 
 knit_ser4 inputs
    knit_ser4 registers D0 to D3 together on the falling edge of CK4O, the
    edge at which SEL_B turns to D3, and holds D2 and D3 in latches that open
    while CK4O is high. Each line then changes only while its first-stage
    selector passes the other input, and the first-stage outputs move only on
-   Q0 and Q1. The register's clock-to-output delay is below 1 UI. You launch
-   each word from CK4O and keep the setup and hold of rows ``ser4_setup`` and
-   ``ser4_hold`` against the falling CK4O edge. The serial order and the
-   retiming margin are run with the words launched at both limits.
+   Q0 and Q1. You launch each word from CK4O and keep the setup and hold of
+   rows ``ser4_setup`` and ``ser4_hold`` against the falling CK4O edge. The
+   serial order and the retiming margin are run with the words launched at
+   both limits.
+
+knit_reg4
+   The register and its two half-word latches are one slice, knit_reg4,
+   which fans one clock line out to its ten latch clocks through followers
+   inside it. Its clock comes from knit_div2's fourth output, Q3, which
+   matches Q2, so no line is tapped twice and CK4O and the register's clock
+   share one divider edge. Row ``reg4_delay`` bounds the delay from that edge
+   to the last of its output lines, and row ``reg4_race`` bounds the margin
+   of the half-word latches against the register's new data at their
+   closing edge.
 
 knit_ser4 clock-to-output mismatch
    The mismatch is the skew of mixer 2 against mixer 1 in SEL_F, read from
-   Y - Y_N while LA and LB hold one level. It is the signed glitch area in
-   the half CK period around the rising edge, less that around the falling
-   edge, divided by twice the resting level of Y - Y_N in the same run, which
-   is one full differential step of 600 mV nominal. It is read once with LA
-   and LB high and once low, and the two readings are averaged, so that clock
-   feedthrough that does not follow the data cancels. The bench runs CK at
-   4 GHz with the edges of the 32 GHz clock, so that each glitch settles
-   inside its half period.
+   Y - Y_N while LA and LB hold one level. Let A be the area of Y - Y_N less
+   its resting value over the half CK period around the rising edge, less
+   the same over the half period around the falling edge. The skew is the A
+   of a run with LA and LB high, less the A of a run with them low, divided
+   by twice the difference of the two resting values, which is twice one
+   full differential step of 600 mV nominal. It is positive when mixer 2 is
+   late, and clock feedthrough that does not follow the data cancels. The
+   bench runs CK at 4 GHz with the edges of the 32 GHz clock, so that each
+   glitch settles inside its half period. The row bounds the skew on both
+   sides. The planted segment lies on mixer 2's clock branch and makes the
+   figure positive.
+
+knit_ser4 run time
+   The macro's benches run with ngspice's KLU solver, compared once with the
+   default solver on one run. Setup and hold are run pass or fail at their
+   limits and one step beyond, not searched. The macro's rows get their own
+   line in the CI budget, measured on the netlist with resistance before the
+   line is fixed.
 
 
 Corners and verification
@@ -373,6 +426,9 @@ netlist extracted from the layout. The limits live in
 row whose cell or bench is not built yet stands in ``signoff/pending`` with
 its reason.
 
+There are three corners. tt is typical. ss has the slow HBT, resistor and
+capacitor models, 100 C and VEE 3 % low. ff has the fast models, 0 C and VEE
+3 % high, the end where low limits, terminations and hold races are worst.
 The VCE and VBC rows also run at 0 C and 100 C with VEE 3 % low (4.074 V)
 and 3 % high (4.326 V). The maximum toggle rates are the macro's need at the
 specification rate of 64 Gb/s, with CK at 32 GHz, and the goal of 100 Gb/s is
@@ -388,7 +444,7 @@ line that says it is a deliberate test bug, wait for their parts.
 
    * - Fault
      - Must fail
-   * - one extra wire segment on one mixer's clock branch of SEL_F
+   * - one extra wire segment on mixer 2's clock branch of SEL_F
      - ``ser4_mismatch``
    * - the two data inputs of SEL_A swapped, in schematic and layout alike
      - ``ser4_order``
