@@ -177,3 +177,24 @@ def test_tail_currents(bench, outputs, tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert figures(result.stdout)["tail_error_pct"][0] <= 100 * TAIL_TOLERANCE
+
+
+# Resistor-biased followers of knit_buf: the follower's emitter sits one VBE
+# below its base, and rppd 0.5 um x 6 um is 6 / 0.5 x 260 ohm of body plus
+# 35 ohm um / 0.5 um of contact at each end.
+FOLLOWER_RESISTOR_OHM = 6 / 0.5 * 260 + 2 * 35 / 0.5
+FOLLOWER_VBE = 0.85
+FOLLOWER_TOLERANCE = 0.05
+
+
+def test_follower_currents(outputs):
+    found = figures(outputs["buf_static"])
+    for device in ("xqfollow_p", "xqfollow_n"):
+        currents = found[f"follower_{device}_ma"]
+        assert len(currents) == 2
+
+        # base at 0 V in one state, -0.3 V in the other, to VEE at -4.2 V
+        expected = sorted(1000 * (4.2 - level - FOLLOWER_VBE) / FOLLOWER_RESISTOR_OHM for level in (0.0, 0.3))
+        print(f"buf_static: {device} {currents} mA, calculated {expected} mA")
+        for current, calculated in zip(sorted(currents), expected):
+            assert current == pytest.approx(calculated, rel=FOLLOWER_TOLERANCE)
