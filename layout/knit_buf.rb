@@ -29,8 +29,6 @@ diode = s.npn("XQDIODE", 3, s.abut_x(switch_n, 3), lower)
 tail = s.npn("XQTAIL", 3, diode.x, tail_row)
 
 # resistors
-load_p = s.rppd("XRLOAD_P", 2.0, 0.5, 2.0, 44.0)
-load_n = s.rppd("XRLOAD_N", 2.0, 0.5, 5.0, 44.0)
 follow_res_p = s.rppd("XRFOLLOW_P", 0.5, 6.0, 12.65, 1.5)
 follow_res_n = s.rppd("XRFOLLOW_N", 0.5, 6.0, 14.35, 1.5)
 tail_res = s.rppd("XRTAIL", 3.0, 1.0, 32.0, 1.6)
@@ -45,20 +43,7 @@ common_x = diode.left_edge - 1.1
 
 # Input lines A and A_N on track pair 0
 
-a_y = s.line_port("A", 0, :p, :left, follow_p.x + 0.2)
-an_y = s.line_port("A_N", 0, :n, :left, follow_n.x + 0.2)
-
-# load resistors down to the lines
-s.wire("Metal1", lane, [3.0, load_p.bottom.top], [3.0, a_y])
-s.stack(3.0, a_y, "Metal1", "Metal2")
-s.wire("Metal1", lane, [6.0, load_n.bottom.top], [6.0, an_y])
-s.stack(6.0, an_y, "Metal1", "Metal2")
-
-# follower bases down to the lines
-s.wire("Metal1", lane, [follow_p.x, follow_p.base.top], [follow_p.x, a_y])
-s.stack(follow_p.x, a_y, "Metal1", "Metal2")
-s.wire("Metal1", lane, [follow_n.x, follow_n.base.top], [follow_n.x, an_y])
-s.stack(follow_n.x, an_y, "Metal1", "Metal2")
+a_y, an_y = s.line_input(follow_p, follow_n)
 
 # Followers FOLLOW_P and FOLLOW_N
 
@@ -143,11 +128,7 @@ s.wire("Metal1", lane, [divider_x, bias_bottom.right.top], [divider_x, base_n.ba
 
 # Supplies
 
-# VCC: load resistors, follower collectors, divider top
-s.wire("Metal1", 0.7, [2.0, 46.3], [7.0, 46.3])
-s.wire("Metal1", lane, [3.0, load_p.top.bottom], [3.0, 46.3])
-s.wire("Metal1", lane, [6.0, load_n.top.bottom], [6.0, 46.3])
-s.vcc_tap(4.5, 46.3)
+# VCC: follower collectors, divider top
 [follow_p, follow_n].each do |device|
   s.wire("Metal1", lane, [device.x, device.collector.bottom], [device.x, 44.2])
   s.vcc_tap(device.x, 44.2)

@@ -45,8 +45,6 @@ tail2_n = s.npn("XQTAIL2_N", 1, out_n, row0)
 tail1_n = s.npn("XQTAIL1_N", 1, first_n, row0)
 
 # resistors
-load_p = s.rppd("XRLOAD_P", 2.0, 0.5, 2.0, 44.0)
-load_n = s.rppd("XRLOAD_N", 2.0, 0.5, 5.0, 44.0)
 tail_res1_p = s.rppd("XRTAIL1_P", 1.0, 1.0, 4.0, 1.6)
 tail_res2_p = s.rppd("XRTAIL2_P", 1.0, 1.0, 19.0, 1.6)
 tail_res2_n = s.rppd("XRTAIL2_N", 1.0, 1.0, 25.0, 1.6)
@@ -54,20 +52,7 @@ tail_res1_n = s.rppd("XRTAIL1_N", 1.0, 1.0, 39.8, 1.6)
 
 # Input lines A and A_N on track pair 0
 
-a_y = s.line_port("A", 0, :p, :left, follow1_p.x + 0.2)
-an_y = s.line_port("A_N", 0, :n, :left, follow1_n.x + 0.2)
-
-# load resistors down to the lines
-s.wire("Metal1", lane, [3.0, load_p.bottom.top], [3.0, a_y])
-s.stack(3.0, a_y, "Metal1", "Metal2")
-s.wire("Metal1", lane, [6.0, load_n.bottom.top], [6.0, an_y])
-s.stack(6.0, an_y, "Metal1", "Metal2")
-
-# first-follower bases down to the lines
-s.wire("Metal1", lane, [follow1_p.x, follow1_p.base.top], [follow1_p.x, a_y])
-s.stack(follow1_p.x, a_y, "Metal1", "Metal2")
-s.wire("Metal1", lane, [follow1_n.x, follow1_n.base.top], [follow1_n.x, an_y])
-s.stack(follow1_n.x, an_y, "Metal1", "Metal2")
+a_y, an_y = s.line_input(follow1_p, follow1_n)
 
 # First followers FOLLOW1_P and FOLLOW1_N
 
@@ -152,11 +137,7 @@ end
 
 # Supplies
 
-# VCC: load resistors, first-follower collectors, collector diode
-s.wire("Metal1", 0.7, [2.0, 47.6], [7.0, 47.6])
-s.wire("Metal1", lane, [3.0, load_p.top.bottom], [3.0, 47.6])
-s.wire("Metal1", lane, [6.0, load_n.top.bottom], [6.0, 47.6])
-s.vcc_tap(4.5, 47.6)
+# VCC: first-follower collectors, collector diode
 [[follow1_p.x, follow1_p], [follow1_n.x, follow1_n], [short_x, collector]].each do |x, device|
   s.wire("Metal1", lane, [x, device.collector.bottom], [x, 44.2])
   s.vcc_tap(x, 44.2)

@@ -352,6 +352,29 @@ module Knit
       y
     end
 
+    # the line input on track pair 0: the load pair RL at the left edge, up
+    # to VCC, down to the line, which runs on to the two follower bases
+    def line_input(follower_p, follower_n, lane = 0.4)
+      load_p = rppd("XRLOAD_P", 2.0, 0.5, 2.0, 44.0)
+      load_n = rppd("XRLOAD_N", 2.0, 0.5, 5.0, 44.0)
+      a_y = line_port("A", 0, :p, :left, follower_p.x + 0.2)
+      an_y = line_port("A_N", 0, :n, :left, follower_n.x + 0.2)
+
+      # load resistors and follower bases down to the lines
+      [[load_p.x + 1.0, load_p.bottom.top, a_y], [load_n.x + 1.0, load_n.bottom.top, an_y],
+       [follower_p.x, follower_p.base.top, a_y], [follower_n.x, follower_n.base.top, an_y]].each do |x, top, y|
+        wire("Metal1", lane, [x, top], [x, y])
+        stack(x, y, "Metal1", "Metal2")
+      end
+
+      # load resistors up to one VCC tap
+      bar = 47.6
+      wire("Metal1", 0.7, [load_p.x, bar], [load_n.x + 2.0, bar])
+      [load_p, load_n].each { |load| wire("Metal1", lane, [load.x + 1.0, load.top.bottom], [load.x + 1.0, bar]) }
+      vcc_tap(4.5, bar)
+      [a_y, an_y]
+    end
+
     # Supplies
 
     # a stack from Metal1 up to the VCC rail, under the rail
