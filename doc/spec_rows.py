@@ -86,7 +86,16 @@ def render(limits):
     lines += table("Corners", ["Corner", "Models", "Temperature", "VCC - VEE"], corner_rows)
     lines += table("Binding rows", header, binding)
     if stretch:
-        lines += table("Goals, printed and not binding", header, stretch)
+        lines += table("Rows at the goal, printed and not binding", header, stretch)
+
+    # goals on figures of the whole run
+    goals = []
+    for goal in limits.get("goal", []):
+        if "figure" not in goal:
+            fail(f"a goal lacks its figure: {goal}")
+        goals.append([f"``{goal['figure']}``", limit(dict(goal, name=goal["figure"]))])
+    if goals:
+        lines += table("Goals", ["Figure", "Bound"], goals)
     return "\n".join(lines)
 
 
