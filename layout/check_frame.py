@@ -8,12 +8,31 @@ from pathlib import Path
 FRAME = Path(__file__).with_name("frame.json")
 TOLERANCE = 0.0005
 
+# Metal2 spacing, kept from a free track
+SPACE = 0.21
+
 # line ports of each built slice: edge and track pair, or "off" for a
 # follower output that must stay off every line track
 LINES = {
     "knit_ef": {"A": ("left", 0, 0), "A_N": ("left", 0, 1), "Y": "off", "Y_N": "off"},
     "knit_buf": {"A": ("left", 0, 0), "A_N": ("left", 0, 1), "Y": ("right", 0, 0), "Y_N": ("right", 0, 1)},
 }
+
+
+def obstructions(text):
+    """Return the OBS rectangles as (layer, x1, y1, x2, y2)."""
+    match = re.search(r"^\s*OBS\n(.*?)^\s*END\s*$", text, re.M | re.S)
+    rects = []
+    layer = None
+    for line in (match.group(1) if match else "").splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            if layer is None or len(words) != 6:
+                raise ValueError(f"garbled RECT in OBS: {line.strip()}")
+            rects.append((layer, *map(float, words[1:5])))
+    return rects
 
 
 def parse(text):
@@ -69,8 +88,19 @@ def faults(text, frame, lines):
         if not covers(pins.get(pin, []), layer, 0.0, y1, width, y2):
             found.append(f"{name}: {pin} does not run edge to edge on {layer} at y {y1:g} to {y2:g}")
 
-    # line ports
+    # track pairs that no line port uses stay free of Metal2
     half = frame["track_width"] / 2
+    used = {where[1] for where in lines.values() if where != "off"}
+    metal2 = [r for rects in pins.values() for r in rects if r[0] == "Metal2"]
+    metal2 += [r for r in obstructions(text) if r[0] == "Metal2"]
+    for pair, (p_y, n_y) in enumerate(frame["tracks"]):
+        if pair in used:
+            continue
+        low, high = min(p_y, n_y) - half - SPACE, max(p_y, n_y) + half + SPACE
+        if any(r[2] < high and r[4] > low for r in metal2):
+            found.append(f"{name}: Metal2 on free track pair {pair}")
+
+    # line ports
     track_ys = [y for pair in frame["tracks"] for y in pair]
     for pin, where in lines.items():
         rects = pins.get(pin)

@@ -54,7 +54,8 @@ module Knit
   PIN_DATATYPE = 2
   TEXT_DATATYPE = 25
 
-  # via rules: cut size, cut space, pad below, pad above
+  # via rules of the kit: cut size, cut space, and the enclosure below and
+  # above, taken as an endcap on every side
   CUT_SIZE = { "Via1" => 0.19, "Via2" => 0.19, "Via3" => 0.19, "Via4" => 0.19,
                "TopVia1" => 0.42, "TopVia2" => 0.9 }
   CUT_SPACE = { "Via1" => 0.22, "Via2" => 0.22, "Via3" => 0.22, "Via4" => 0.22,
@@ -64,12 +65,13 @@ module Knit
   MIN_WIDTH = { "Metal1" => 0.16, "Metal2" => 0.2, "Metal3" => 0.2, "Metal4" => 0.2,
                 "Metal5" => 0.2, "TopMetal1" => 1.64, "TopMetal2" => 2.0 }
 
-  # device geometry of the SG13_dev npn13G2, relative to its origin
+  # SG13_dev npn13G2: emitter pitch, and the pitch at which two devices share
+  # one 0.5 um leg of the 6.3 um substrate ring that each carries
   NPN_PITCH = 1.85
   RING_ABUT = 5.8
 
-  # One placed npn13G2 and its terminal boxes
-  # A mirrored device has its collector strip at the bottom.
+  # One placed npn13G2 and its terminal boxes; mirrored, its collector
+  # strip lies at the bottom
   class Npn
     attr_reader :name, :nx, :x, :y, :mirror
 
@@ -113,11 +115,6 @@ module Knit
     def right_edge
       @x + right + 0.975
     end
-
-    # extent of the device's implant
-    def outline
-      place(-3.35, -3.33, right + 3.35, 3.78)
-    end
   end
 
   # One placed rppd, drawn along y; ends are its Metal1 contact pads
@@ -135,10 +132,6 @@ module Knit
     def top
       RBA::DBox::new(@x + 0.02, @y + @length + 0.13, @x + @width - 0.02, @y + @length + 0.43)
     end
-
-    def outline
-      RBA::DBox::new(@x - 0.2, @y - 0.61, @x + @width + 0.2, @y + @length + 0.61)
-    end
   end
 
   # One rppd turned to lie along x; its ends are left and right
@@ -155,10 +148,6 @@ module Knit
 
     def right
       RBA::DBox::new(@x + @length + 0.13, @y + 0.02, @x + @length + 0.43, @y + @width - 0.02)
-    end
-
-    def outline
-      RBA::DBox::new(@x - 0.61, @y - 0.2, @x + @length + 0.61, @y + @width + 0.2)
     end
   end
 

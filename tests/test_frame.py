@@ -83,3 +83,23 @@ def test_garbled_lef_fails():
         check_frame.parse(BUF.replace("SIZE", "SIZ"))
     with pytest.raises(ValueError):
         check_frame.parse(edited(BUF, "RECT 0.000 34.000 1.000 34.800 ;", "RECT 0.000 34.000 1.000 ;"))
+
+
+def with_obstruction(rect):
+    """knit_buf's LEF with one more Metal2 rectangle in its OBS."""
+    start = BUF.index("\n  OBS\n")
+    return BUF[:start] + edited(BUF[start:], "\n    LAYER Metal2 ;\n", f"\n    LAYER Metal2 ;\n      RECT {rect} ;\n")
+
+
+def test_metal2_on_a_free_track_fails():
+    print("a Metal2 obstruction on track pair 2 of knit_buf")
+    text = with_obstruction("20.000 26.000 21.000 26.400")
+    assert len(check_frame.obstructions(text)) == len(check_frame.obstructions(BUF)) + 1
+    assert any("Metal2 on free track pair 2" in f for f in check_frame.faults(text, FRAME, check_frame.LINES["knit_buf"]))
+
+
+def test_metal2_just_clear_of_a_free_track_passes():
+    print("a Metal2 obstruction 0.22 um below track pair 3")
+    low = FRAME["tracks"][3][1] - FRAME["track_width"] / 2 - 0.22
+    text = with_obstruction(f"20.000 {low - 0.4:.3f} 21.000 {low:.3f}")
+    assert not [f for f in check_frame.faults(text, FRAME, check_frame.LINES["knit_buf"]) if "free track" in f]
