@@ -14,7 +14,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 TIMES ?=
 timed = $(if $(TIMES),/usr/bin/time -f "$(1) %e %U %S" -a -o $(TIMES))
 
-.PHONY: all views check test signoff clean
+.PHONY: all views check test signoff packages clean
 
 # every view from source
 all: $(GDS) $(LEF)
@@ -23,7 +23,7 @@ build/gds/%.gds: layout/%.rb layout/knit_frame.rb layout/frame.json
 	@mkdir -p build/gds
 	$(call timed,layout-$*) $(KLAYOUT) -zz -rd out=$@ -r $<
 
-build/lef/%.lef: build/gds/%.gds layout/write_lef.py cells/%.v
+build/lef/%.lef: build/gds/%.gds layout/write_lef.py cells/%.v | packages
 	@mkdir -p build/lef
 	$(call timed,lef-$*) $(PYTHON) layout/write_lef.py $< $* $@ --verilog cells/$*.v
 
@@ -37,8 +37,12 @@ check: all
 	$(MAKE) test
 	$(MAKE) signoff
 
-test:
+test: packages
 	$(call timed,tests) $(PYTHON) -m pytest -q tests
+
+# the Python packages that the project imports, from PyPI where missing
+packages:
+	@$(PYTHON) -c "import klayout.db, pytest" 2>/dev/null || $(PYTHON) -m pip install -q klayout pytest
 
 signoff:
 	$(call timed,signoff) $(SIGNOFF) run signoff/knit.toml

@@ -31,7 +31,8 @@ make          # builds every layout and LEF view from source into build/
 make check    # runs the tests, then signoff run signoff/knit.toml
 ```
 
-`make views` copies the rebuilt LEF into lef/ and regenerates the tables of
+Both install pytest and the klayout module from PyPI into `PYTHON` (default
+`python3`) where they are missing. `make views` copies the rebuilt LEF into lef/ and regenerates the tables of
 doc/spec_rows.rst, for you to commit. CI (`.ci/run`) installs what it needs,
 runs `make check` from a clean build, prints signoff/pending and the wall and
 CPU minutes of each step.
