@@ -19,40 +19,36 @@ LINES = {
 }
 
 
-def obstructions(text):
-    """Return the OBS rectangles as (layer, x1, y1, x2, y2)."""
-    match = re.search(r"^\s*OBS\n(.*?)^\s*END\s*$", text, re.M | re.S)
+def rectangles(block, owner):
+    """Return the RECTs of a PIN or OBS block as (layer, x1, y1, x2, y2)."""
     rects = []
     layer = None
-    for line in (match.group(1) if match else "").splitlines():
+    for line in block.splitlines():
         words = line.split()
         if words[:1] == ["LAYER"]:
             layer = words[1]
         elif words[:1] == ["RECT"]:
             if layer is None or len(words) != 6:
-                raise ValueError(f"garbled RECT in OBS: {line.strip()}")
+                raise ValueError(f"garbled RECT in {owner}: {line.strip()}")
             rects.append((layer, *map(float, words[1:5])))
     return rects
 
 
+def obstructions(text):
+    """Return the OBS rectangles."""
+    match = re.search(r"^\s*OBS\n(.*?)^\s*END\s*$", text, re.M | re.S)
+    return rectangles(match.group(1), "OBS") if match else []
+
+
 def parse(text):
-    """Return the macro's name, size and pin rectangles by layer."""
+    """Return the macro's name, size and pin rectangles by pin."""
     macro = re.search(r"^MACRO (\S+)", text, re.M)
     size = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M)
     if not macro or not size:
         raise ValueError("the LEF has no MACRO or no SIZE")
     pins = {}
     for match in re.finditer(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", text, re.M | re.S):
-        rects = []
-        layer = None
-        for line in match.group(2).splitlines():
-            words = line.split()
-            if words[:1] == ["LAYER"]:
-                layer = words[1]
-            elif words[:1] == ["RECT"]:
-                if layer is None or len(words) != 6:
-                    raise ValueError(f"garbled RECT in PIN {match.group(1)}: {line.strip()}")
-                rects.append((layer, *map(float, words[1:5])))
+        rects = rectangles(match.group(2), f"PIN {match.group(1)}")
         if not rects:
             raise ValueError(f"PIN {match.group(1)} has no RECT")
         pins[match.group(1)] = rects
