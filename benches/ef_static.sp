@@ -4,10 +4,9 @@
 VCC VCC 0 {vdd}
 VEE VEE 0 0
 
-* tail bias, replica of a 1 mA tail
-IREF VCC VBT 1m
-XQREPLICA VBT VBT REPLICA VEE npn13G2 Nx=1
-XRREPLICA REPLICA VEE VEE rppd w=1e-6 l=1e-6
+* fixtures, and the tail bias from the replica of a 1 mA tail
+.include benches/fixtures.sp
+XREPLICA VBT VCC VEE replica
 
 * line drive, A high until 50 ns, then A low
 * The sinks stand for the open collectors of a driving slice, which steer 3 mA.
@@ -20,8 +19,7 @@ IA_N A_N VEE PWL(0 3m 50n 3m 50.1n 0)
 X1 A A_N Y Y_N VCC VEE VBT knit_ef
 
 * capacitive fixture, never a line load
-CLOAD_P Y VCC 20f
-CLOAD_N Y_N VCC 20f
+XLOAD Y Y_N VCC follower_load
 
 .save v(Y) v(Y_N)
 .save @q.x1.xqtail1_p.qnpn13g2[ic] @q.x1.xqtail1_n.qnpn13g2[ic]

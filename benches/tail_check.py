@@ -4,10 +4,14 @@ import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-TABLE = Path(__file__).with_name("tails.toml")
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURES = ROOT / "benches" / "fixtures.sp"
+REFERENCE_LINE = re.compile(r"^IREF VCC VBT (\S+)m$", re.M)
+
+# an npn13G2 of a schematic: name, collector, base, emitter, substrate, Nx
+DEVICE_LINE = re.compile(r"^(X\w+) (\S+) (\S+) (\S+) (\S+) npn13G2 .*\bNx=(\d+)\s*$", re.M | re.I)
 CELL_LINE = re.compile(r"bench cell (\w+)")
 TAIL_LINE = re.compile(r"tail_(\w+)_ma = (\S+)")
 
@@ -54,15 +58,26 @@ def read_log(path):
     return cells[0], tails
 
 
-def read_design(cell):
-    """Return the design current of each tail of the cell, in mA."""
-    table = tomllib.loads(TABLE.read_text())
-    if cell not in table:
-        fail(f"{cell} has no table in {TABLE.name}")
-    design = table[cell]
-    for device, current in design.items():
-        if isinstance(current, bool) or not isinstance(current, (int, float)) or current <= 0:
-            fail(f"{TABLE.name}: {cell}.{device} is not a current in mA")
+def read_design(cell, schematic=None):
+    """Return the design current of each tail of the cell, in mA.
+
+    A tail is an npn13G2 whose base is on VBT. It copies the replica's
+    reference current once for each emitter, as its emitter resistor is
+    scaled alike.
+    """
+    schematic = schematic or ROOT / "cells" / f"{cell}.cdl"
+    if not schematic.is_file():
+        fail(f"{cell} has no schematic {schematic}")
+    reference = REFERENCE_LINE.search(FIXTURES.read_text())
+    if not reference:
+        fail(f"no IREF VCC VBT line in {FIXTURES.name}")
+    reference_ma = float(reference.group(1))
+    design = {}
+    for name, _, base, _, _, emitters in DEVICE_LINE.findall(schematic.read_text()):
+        if base.upper() == "VBT":
+            design[name.lower()] = reference_ma * int(emitters)
+    if not design:
+        fail(f"{schematic.name} has no npn13G2 with its base on VBT")
     return design
 
 
@@ -82,7 +97,7 @@ def main():
         fail(f"{cell}: no current printed for {', '.join(missing)}")
     unknown = sorted(set(tails) - set(design))
     if unknown:
-        fail(f"{cell}: {', '.join(unknown)} not in {TABLE.name}")
+        fail(f"{cell}: {', '.join(unknown)} is no tail of the schematic")
 
     # largest relative error over every printed value
     worst = max(

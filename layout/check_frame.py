@@ -6,17 +6,11 @@ import sys
 from pathlib import Path
 
 FRAME = Path(__file__).with_name("frame.json")
+PORTS = Path(__file__).with_name("ports.json")
 TOLERANCE = 0.0005
 
 # Metal2 spacing, kept from a free track
 SPACE = 0.21
-
-# line ports of each built slice: edge and track pair, or "off" for a
-# follower output that must stay off every line track
-LINES = {
-    "knit_ef": {"A": ("left", 0, 0), "A_N": ("left", 0, 1), "Y": "off", "Y_N": "off"},
-    "knit_buf": {"A": ("left", 0, 0), "A_N": ("left", 0, 1), "Y": ("right", 0, 0), "Y_N": ("right", 0, 1)},
-}
 
 
 def rectangles(block, owner):
@@ -65,8 +59,21 @@ def covers(rects, layer, x1, y1, x2, y2):
                and r[3] >= x2 - TOLERANCE and r[4] >= y2 - TOLERANCE for r in rects)
 
 
-def faults(text, frame, lines):
-    """List what in a slice's LEF breaks the frame."""
+def line_pins(plan):
+    """Return {pin: (edges, pair, side)} for the line ports of a slice's plan, and its column pins."""
+    lines = {}
+    for entry in plan.get("lines", []):
+        edges = ("left", "right") if entry["edge"] == "both" else (entry["edge"],)
+        for side, key in enumerate(("p", "n")):
+            if key in entry:
+                known = lines.get(entry[key])
+                lines[entry[key]] = (tuple(sorted(set(edges + (known[0] if known else ())))), entry["pair"], side)
+    columns = [entry[key] for entry in plan.get("columns", []) for key in ("p", "n") if key in entry]
+    return lines, columns
+
+
+def faults(text, frame, plan):
+    """List what in a slice's LEF breaks the frame and the slice's port plan."""
     name, width, height, pins = parse(text)
     found = []
 
@@ -85,8 +92,9 @@ def faults(text, frame, lines):
             found.append(f"{name}: {pin} does not run edge to edge on {layer} at y {y1:g} to {y2:g}")
 
     # track pairs that no line port uses stay free of Metal2
+    lines, column_ports = line_pins(plan)
     half = frame["track_width"] / 2
-    used = {where[1] for where in lines.values() if where != "off"}
+    used = {pair for _, pair, _ in lines.values()}
     metal2 = [r for rects in pins.values() for r in rects if r[0] == "Metal2"]
     metal2 += [r for r in obstructions(text) if r[0] == "Metal2"]
     for pair, (p_y, n_y) in enumerate(frame["tracks"]):
@@ -96,37 +104,49 @@ def faults(text, frame, lines):
         if any(r[2] < high and r[4] > low for r in metal2):
             found.append(f"{name}: Metal2 on free track pair {pair}")
 
-    # line ports
-    track_ys = [y for pair in frame["tracks"] for y in pair]
-    for pin, where in lines.items():
+    # line ports on their planned pair and edge
+    for pin, (edges, pair, side) in sorted(lines.items()):
         rects = pins.get(pin)
         if rects is None:
             found.append(f"{name}: no PIN {pin}")
             continue
-        if where == "off":
-            for layer, x1, y1, x2, y2 in rects:
-                on_track = layer == "Metal2" and any(y1 < y + half and y2 > y - half for y in track_ys)
-                at_edge = x1 <= TOLERANCE or x2 >= width - TOLERANCE
-                if on_track or at_edge:
-                    found.append(f"{name}: {pin} is on a line track or at an edge")
-            continue
-        edge, pair, side = where
         y = frame["tracks"][pair][side]
-        x1 = 0.0 if edge == "left" else width - frame["pin_length"]
-        if not covers(rects, "Metal2", x1, y - half, x1 + frame["pin_length"], y + half):
-            found.append(f"{name}: {pin} is not on track pair {pair} at the {edge} edge, y {y:g}")
+        for edge in edges:
+            x1 = 0.0 if edge == "left" else width - frame["pin_length"]
+            if not covers(rects, "Metal2", x1, y - half, x1 + frame["pin_length"], y + half):
+                found.append(f"{name}: {pin} is not on track pair {pair} at the {edge} edge, y {y:g}")
+
+    # column ports: Metal4 on the column grid, off every track and edge
+    track_ys = [y for pair in frame["tracks"] for y in pair]
+    for pin in column_ports:
+        rects = pins.get(pin)
+        if rects is None:
+            found.append(f"{name}: no PIN {pin}")
+            continue
+        for layer, x1, y1, x2, y2 in rects:
+            on_track = layer == "Metal2" and any(y1 < y + half and y2 > y - half for y in track_ys)
+            at_edge = x1 <= TOLERANCE or x2 >= width - TOLERANCE
+            centre = (x1 + x2) / 2 / frame["column"]
+            if layer != "Metal4" or on_track or at_edge or not near(centre, round(centre)):
+                found.append(f"{name}: {pin} is no Metal4 column pin on the grid, off the tracks and edges")
+
+    # every pin is a rail, VBT or a planned port
+    planned = set(lines) | set(column_ports) | {"VCC", "VEE", "VBT"}
+    for pin in sorted(set(pins) - planned):
+        found.append(f"{name}: PIN {pin} is not in the port plan")
     return found
 
 
 def main():
     frame = json.loads(FRAME.read_text())
+    ports = json.loads(PORTS.read_text())
     bad = 0
     for path in sys.argv[1:]:
         text = Path(path).read_text()
         name = parse(text)[0]
-        if name not in LINES:
-            sys.exit(f"check_frame: {name} has no entry in LINES")
-        for fault in faults(text, frame, LINES[name]):
+        if name not in ports:
+            sys.exit(f"check_frame: {name} has no entry in {PORTS.name}")
+        for fault in faults(text, frame, ports[name]):
             print(f"check_frame: {fault}")
             bad += 1
         print(f"check_frame: {path} checked")

@@ -52,7 +52,7 @@ tail_res1_n = s.rppd("XRTAIL1_N", 1.0, 1.0, 39.8, 1.6)
 
 # Input lines A and A_N on track pair 0
 
-a_y, an_y = s.line_input(follow1_p, follow1_n)
+a_y, an_y = s.line_input("A", follow1_p, follow1_n)
 
 # First followers FOLLOW1_P and FOLLOW1_N
 
@@ -97,8 +97,7 @@ s.wire("Metal1", lane, [out_n, upper], [out_n, shift2_n.collector.bottom])
 pin_y = 36.3
 [["Y", out_p], ["Y_N", out_n]].each do |name, x|
   s.stack(x, pin_y, "Metal1", "Metal4")
-  s.pin(name, "Metal4", RBA::DBox::new(x - 0.4, pin_y - 0.8, x + 0.4, pin_y + 0.8))
-  s.rect("Metal4", x - 0.4, pin_y - 0.8, x + 0.4, pin_y + 0.8)
+  s.column_pin(name, x, pin_y)
 end
 
 # Diode columns

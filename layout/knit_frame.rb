@@ -21,8 +21,10 @@ module Knit
   VEE_RAIL = FRAME["vee_rail"]
   VCC_RAIL = FRAME["vcc_rail"]
 
-  # ptap1 ring, centred on the outline
+  # ptap1 ring, centred on the outline, and the Metal1 strip that joins its
+  # column stripes; the strip is as tall as the PCell's own Metal1
   RING = FRAME["ring"]
+  RING_METAL = 0.6
 
   # device rows: npn13G2 origins (first emitter centre); rows ROW_PITCH
   # apart share one leg of the substrate ring that each npn13G2 carries
@@ -41,18 +43,31 @@ module Knit
   TRACKS = FRAME["tracks"]
   PIN_LENGTH = FRAME["pin_length"]
 
-  # GDS layers
-  LAYERS = {
-    "Activ" => [1, 0], "GatPoly" => [5, 0], "Cont" => [6, 0], "pSD" => [14, 0],
-    "Metal1" => [8, 0], "Via1" => [19, 0], "Metal2" => [10, 0], "Via2" => [29, 0],
-    "Metal3" => [30, 0], "Via3" => [49, 0], "Metal4" => [50, 0], "Via4" => [66, 0],
-    "Metal5" => [67, 0], "TopVia1" => [125, 0], "TopMetal1" => [126, 0],
-    "TopVia2" => [133, 0], "TopMetal2" => [134, 0], "prBoundary" => [189, 4],
-  }
+  # GDS layers, by the kit's names, from the kit's layer properties
+  LAYER_FILE = File.join(ENV.fetch("KLAYOUT_PATH") { raise "KLAYOUT_PATH is not set" }, "tech", "sg13g2.lyp")
+  KIT_LAYERS = File.read(LAYER_FILE).scan(%r{<name>([^<]+)</name>\s*<source>(\d+)/(\d+)</source>}).to_h do |name, number, datatype|
+    [name, [number.to_i, datatype.to_i]]
+  end
+  raise "#{LAYER_FILE}: no layers read" if KIT_LAYERS.empty?
+
+  # the drawing layer of a name, or the named purpose of it
+  def self.layer_of(name, purpose = "drawing")
+    KIT_LAYERS.fetch("#{name}.#{purpose}") { raise "#{LAYER_FILE} has no layer #{name}.#{purpose}" }
+  end
+
+  # the layers that slices draw, and the pin and label purposes, as
+  # numbers for scripts that place shapes by number
+  LAYERS = %w[Activ GatPoly Cont pSD Metal1 Via1 Metal2 Via2 Metal3 Via3 Metal4 Via4 Metal5
+              TopVia1 TopMetal1 TopVia2 TopMetal2].to_h { |name| [name, layer_of(name)] }
+  LAYERS["prBoundary"] = layer_of("prBoundary", "boundary")
+  PIN_DATATYPE = layer_of("Metal1", "pin")[1]
+  TEXT_DATATYPE = layer_of("Metal1", "text")[1]
+
+  # line ports of every slice of the plan, by edge and track pair
+  PORTS = JSON.parse(File.read(File.join(__dir__, "ports.json")))
+
   METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
   CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-  PIN_DATATYPE = 2
-  TEXT_DATATYPE = 25
 
   # via rules of the kit: cut size, cut space, and the enclosure below and
   # above, taken as an endcap on every side
@@ -157,6 +172,7 @@ module Knit
 
     def initialize(name, columns)
       @name = name
+      @columns = columns
       @width = columns * COLUMN
       @layout = RBA::Layout::new
       @layout.dbu = 0.001
@@ -167,13 +183,16 @@ module Knit
       draw_frame
     end
 
-    def layer(name, datatype = nil)
-      number, kind = LAYERS.fetch(name)
-      @layout.layer(number, datatype || kind)
+    def layer(name, purpose = "drawing")
+      @layout.layer(*Knit.layer_of(name, purpose))
     end
 
     def box(name, box)
       @top.shapes(layer(name)).insert(box)
+    end
+
+    def box_on(name, purpose, box)
+      @top.shapes(layer(name, purpose)).insert(box)
     end
 
     def rect(name, x1, y1, x2, y2)
@@ -207,7 +226,7 @@ module Knit
     # Frame
 
     def draw_frame
-      rect("prBoundary", 0.0, 0.0, @width, HEIGHT)
+      box_on("prBoundary", "boundary", RBA::DBox::new(0.0, 0.0, @width, HEIGHT))
       rect("TopMetal1", 0.0, VEE_RAIL[0], @width, VEE_RAIL[1])
       rect("TopMetal2", 0.0, VCC_RAIL[0], @width, VCC_RAIL[1])
       pin("VEE", "TopMetal1", RBA::DBox::new(0.0, VEE_RAIL[0], @width, VEE_RAIL[1]))
@@ -215,19 +234,23 @@ module Knit
       draw_ring
     end
 
-    # ptap1 stripes: full width along the bottom and top edges, between them
-    # along the sides; a side stripe is the same shape as the neighbour's
+    # ptap1 ring: one stripe per column along the bottom and top edges, so
+    # that every contact sits at the same place in its column whatever the
+    # slice's width or position, and one stripe along each side.  A side
+    # stripe is the same shape as the neighbour's, which it overlaps.
     def draw_ring
       half = RING / 2.0
-      length = format("%.3fu", @width)
+      column = format("%.3fu", COLUMN)
       side = format("%.3fu", HEIGHT - RING)
       ring = format("%.3fu", RING)
-      place_pcell("ptap1", { "w" => length, "l" => ring }, 0.0, -half)
-      place_pcell("ptap1", { "w" => length, "l" => ring }, 0.0, HEIGHT - half)
+      [-half, HEIGHT - half].each do |y|
+        @columns.times { |i| place_pcell("ptap1", { "w" => column, "l" => ring }, i * COLUMN, y) }
+      end
       place_pcell("ptap1", { "w" => ring, "l" => side }, -half, half)
       place_pcell("ptap1", { "w" => ring, "l" => side }, @width - half, half)
 
-      # join the Metal1 of the stripes at the corners
+      # join the stripes' Metal1 along each edge, the corners included
+      [0.0, HEIGHT].each { |y| rect("Metal1", 0.0, y - RING_METAL / 2.0, @width, y + RING_METAL / 2.0) }
       [0.0, @width].each do |x|
         rect("Metal1", x - 0.25, -0.30, x + 0.25, 0.60)
         rect("Metal1", x - 0.25, HEIGHT - 0.60, x + 0.25, HEIGHT + 0.30)
@@ -317,9 +340,8 @@ module Knit
     # Ports
 
     def pin(name, metal, box)
-      number, = LAYERS.fetch(metal)
-      @top.shapes(@layout.layer(number, PIN_DATATYPE)).insert(box)
-      @top.shapes(@layout.layer(number, TEXT_DATATYPE)).insert(RBA::DText::new(name, RBA::DTrans::new(RBA::DTrans::R0, box.center.x, box.center.y)))
+      @top.shapes(layer(metal, "pin")).insert(box)
+      @top.shapes(layer(metal, "text")).insert(RBA::DText::new(name, RBA::DTrans::new(RBA::DTrans::R0, box.center.x, box.center.y)))
     end
 
     # the VBT track across the whole slice, with its pin
@@ -330,38 +352,70 @@ module Knit
       pin("VBT", "Metal3", RBA::DBox::new(0.0, y1, @width, y2))
     end
 
-    # a line port: a Metal2 stub on track pair k from one edge to x
-    def line_port(name, track, polarity, edge, x)
-      y = TRACKS[track][polarity == :p ? 0 : 1]
+    # the plan's entry for a port of this slice, from ports.json: its
+    # line or column, and whether the port is the line's P or N side
+    def port_plan(name)
+      plan = PORTS.fetch(@name) { raise "#{@name}: no entry in ports.json" }
+      %w[lines columns].each do |kind|
+        (plan[kind] || []).each do |entry|
+          return [kind, entry, :p] if entry["p"] == name
+          return [kind, entry, :n] if entry["n"] == name
+        end
+      end
+      raise "#{@name}: port #{name} is not in ports.json"
+    end
+
+    # a line port: a Metal2 stub from the plan's edge along the plan's
+    # track to x, and its pin at the edge; a port that the plan puts on
+    # both edges takes the edge as an argument
+    def line_port(name, x, edge: nil)
+      kind, entry, side = port_plan(name)
+      raise "#{@name}: #{name} is a column port, not a line" unless kind == "lines"
+      edge ||= entry["edge"]
+      raise "#{@name}: #{name} is planned at the #{entry["edge"]} edge, not the #{edge}" unless edge == entry["edge"] || entry["edge"] == "both"
+      y = TRACKS[entry["pair"]][side == :p ? 0 : 1]
       half = TRACK_WIDTH / 2.0
-      edge_x = edge == :left ? 0.0 : @width
+      edge_x = edge == "left" ? 0.0 : @width
       rect("Metal2", edge_x, y - half, x, y + half)
-      x1 = edge == :left ? 0.0 : @width - PIN_LENGTH
+      x1 = edge == "left" ? 0.0 : @width - PIN_LENGTH
       pin(name, "Metal2", RBA::DBox::new(x1, y - half, x1 + PIN_LENGTH, y + half))
       y
     end
 
-    # the line input on track pair 0: the load pair RL at the left edge, up
-    # to VCC, down to the line, which runs on to the two follower bases
-    def line_input(follower_p, follower_n, lane = 0.4)
-      load_p = rppd("XRLOAD_P", 2.0, 0.5, 2.0, 44.0)
-      load_n = rppd("XRLOAD_N", 2.0, 0.5, 5.0, 44.0)
-      a_y = line_port("A", 0, :p, :left, follower_p.x + 0.2)
-      an_y = line_port("A_N", 0, :n, :left, follower_n.x + 0.2)
+    # a line input: its load pair RL from the line up to one VCC tap, the
+    # two tracks from the left edge, and lanes down from the loads and the
+    # follower bases onto the tracks; the loads stand at x and x + 3
+    def line_input(name, follower_p, follower_n, loads: %w[XRLOAD_P XRLOAD_N], x: 2.0, lane: 0.4)
+      _, entry, = port_plan(name)
+      load_p = rppd(loads[0], 2.0, 0.5, x, 44.0)
+      load_n = rppd(loads[1], 2.0, 0.5, x + 3.0, 44.0)
+      p_y = line_port(entry["p"], follower_p.x + 0.2)
+      n_y = line_port(entry["n"], follower_n.x + 0.2)
 
       # load resistors and follower bases down to the lines
-      [[load_p.x + 1.0, load_p.bottom.top, a_y], [load_n.x + 1.0, load_n.bottom.top, an_y],
-       [follower_p.x, follower_p.base.top, a_y], [follower_n.x, follower_n.base.top, an_y]].each do |x, top, y|
-        wire("Metal1", lane, [x, top], [x, y])
-        stack(x, y, "Metal1", "Metal2")
+      [[load_p.x + 1.0, load_p.bottom.top, p_y], [load_n.x + 1.0, load_n.bottom.top, n_y],
+       [follower_p.x, follower_p.base.top, p_y], [follower_n.x, follower_n.base.top, n_y]].each do |lane_x, top, y|
+        wire("Metal1", lane, [lane_x, top], [lane_x, y])
+        stack(lane_x, y, "Metal1", "Metal2")
       end
 
       # load resistors up to one VCC tap
       bar = 47.6
       wire("Metal1", 0.7, [load_p.x, bar], [load_n.x + 2.0, bar])
       [load_p, load_n].each { |load| wire("Metal1", lane, [load.x + 1.0, load.top.bottom], [load.x + 1.0, bar]) }
-      vcc_tap(4.5, bar)
-      [a_y, an_y]
+      vcc_tap(x + 2.5, bar)
+      [p_y, n_y]
+    end
+
+    # a column port: a Metal4 pin on a column grid line inside the slice,
+    # for taps that are no knit input and lines from the other row
+    def column_pin(name, x, y)
+      kind, = port_plan(name)
+      raise "#{@name}: #{name} is a line, not a column port" unless kind == "columns"
+      raise "#{@name}: column port #{name} at x #{x} is off the #{COLUMN} um grid" unless (x / COLUMN - (x / COLUMN).round).abs < 1e-9
+      box = RBA::DBox::new(x - 0.4, y - 0.8, x + 0.4, y + 0.8)
+      box("Metal4", box)
+      pin(name, "Metal4", box)
     end
 
     # Supplies

@@ -10,25 +10,39 @@ import sys
 
 import klayout.db as db
 
+# Layers by the kit's names, from the kit's layer properties
+KIT_FOLDER = os.environ.get("KLAYOUT_PATH") or os.path.join(
+    os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+LAYER_FILE = os.path.join(KIT_FOLDER, "tech", "sg13g2.lyp")
+
+
+def kit_layers(path):
+    """Return {"Name.purpose": (layer, datatype)} of the kit's layer properties."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        sys.exit(f"write_lef: cannot read the kit's layers: {error}")
+    found = re.findall(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)</source>", text)
+    if not found:
+        sys.exit(f"write_lef: no layers in {path}")
+    return {name: (int(layer), int(datatype)) for name, layer, datatype in found}
+
+
+LAYERS = kit_layers(LAYER_FILE)
+
 # Metal stack, LEF name and GDS layer
-METALS = [
-    ("Metal1", 8),
-    ("Metal2", 10),
-    ("Metal3", 30),
-    ("Metal4", 50),
-    ("Metal5", 67),
-    ("TopMetal1", 126),
-    ("TopMetal2", 134),
-]
+METALS = [(name, LAYERS[f"{name}.drawing"][0])
+          for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")]
 
 # GDS datatypes of a metal
-DRAWING = 0
-PIN = 2
-FILLER = 22
-LABEL = 25
+DRAWING = LAYERS["Metal1.drawing"][1]
+PIN = LAYERS["Metal1.pin"][1]
+FILLER = LAYERS["Metal1.filler"][1]
+LABEL = LAYERS["Metal1.text"][1]
 
-# Outline, prBoundary.boundary
-BOUNDARY = (189, 4)
+# Outline
+BOUNDARY = LAYERS["prBoundary.boundary"]
 
 # Ports with a fixed role, direction and use
 FIXED_PORTS = {

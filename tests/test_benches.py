@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -24,17 +25,29 @@ SWING_MVPPD = 2 * LINE_CURRENT_MA * LINE_LOAD_OHM
 # of the followers, and still catches a factor of 2 or a swapped sense.
 SWING_TOLERANCE = 0.05
 
-# A tail copies the 1 mA replica times its emitter-area ratio, with RE scaled alike.
-REPLICA_MA = 1.0
+# A tail of Nx emitters copies the replica's reference current Nx times,
+# with RE scaled alike; Nx comes from the schematic, the reference from
+# the fixture.
+REFERENCE = re.search(r"^IREF VCC VBT (\S+)m$", (ROOT / "benches" / "fixtures.sp").read_text(), re.M)
+REPLICA_MA = float(REFERENCE.group(1))
 
 # The 3 % covers the base currents taken from IREF and the replica running
 # cooler than the tails.
 TAIL_TOLERANCE = 0.03
 
-BENCHES = {
-    "buf_static": ("knit_buf", {"xqtail": 3}),
-    "ef_static": ("knit_ef", {"xqtail1_p": 1, "xqtail1_n": 1, "xqtail2_p": 1, "xqtail2_n": 1}),
-}
+# the static bench of each built slice: every bench of signoff/knit.toml
+# whose post script is tail_check.py, with the cell its deck names
+STATIC = [bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "knit.toml").read_text())["bench"]
+          if "tail_check.py" in bench.get("post", "")]
+BENCHES = {bench: re.search(r'echo "bench cell (\w+)"', (ROOT / "benches" / f"{bench}.sp").read_text()).group(1)
+           for bench in STATIC}
+
+
+def emitters(cell, device):
+    """Nx of a device in the cell's schematic."""
+    match = re.search(rf"^{device} .* Nx=(\d+)\s*$", (ROOT / "cells" / f"{cell}.cdl").read_text(), re.M | re.I)
+    assert match, f"{device} is not in cells/{cell}.cdl"
+    return int(match.group(1))
 
 
 def figures(text):
@@ -82,9 +95,9 @@ def test_tail_error(case, error_pct, worst, tmp_path):
     ("buf_garbled", "garbled tail line"),
     ("buf_nan", "garbled tail line"),
     ("buf_zero", "no tail current"),
-    ("buf_unknown", "xqdiode not in tails.toml"),
+    ("buf_unknown", "xqdiode is no tail of the schematic"),
     ("buf_no_cell", "names 0 cells"),
-    ("unknown_cell", "knit_nothing has no table"),
+    ("unknown_cell", "knit_nothing has no schematic"),
 ])
 def test_tail_check_fails(case, message, tmp_path):
     print(f"tail_check on {case}, must fail")
@@ -130,7 +143,9 @@ def simulate(bench, cell, folder):
 
     # run in batch mode
     print(f"ngspice {bench} at tt in {folder}")
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    # NGSPICE_INPUT_DIR lets the deck's .include benches/fixtures.sp find the project
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1",
+                       NGSPICE_INPUT_DIR=str(ROOT))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -143,7 +158,7 @@ def simulate(bench, cell, folder):
 @pytest.fixture(scope="module")
 def outputs(tmp_path_factory):
     return {bench: simulate(bench, cell, tmp_path_factory.mktemp(bench))
-            for bench, (cell, _) in BENCHES.items()}
+            for bench, cell in BENCHES.items()}
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -163,14 +178,22 @@ def test_swing_and_sense(bench, outputs):
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_tail_currents(bench, outputs, tmp_path):
-    cell, ratios = BENCHES[bench]
+    cell = BENCHES[bench]
     found = figures(outputs[bench])
-    for device, ratio in ratios.items():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import tail_check
+    design_table = tail_check.read_design(cell)
+    printed = sorted(name[len("tail_"):-len("_ma")] for name in found if name.startswith("tail_") and name.endswith("_ma"))
+    print(f"{bench}: tails printed {printed}, tails on VBT {sorted(design_table)}")
+    assert printed == sorted(design_table)
+    for device, design in design_table.items():
+        calculated = REPLICA_MA * emitters(cell, device)
         currents = found[f"tail_{device}_ma"]
-        print(f"{bench}: {device} {currents} mA, calculated {REPLICA_MA * ratio:g} mA")
+        print(f"{bench}: {device} {currents} mA, calculated {calculated:g} mA, design {design:g} mA")
+        assert design == pytest.approx(calculated)
         assert len(currents) == 2
         for current in currents:
-            assert current == pytest.approx(REPLICA_MA * ratio, rel=TAIL_TOLERANCE)
+            assert current == pytest.approx(calculated, rel=TAIL_TOLERANCE)
 
     # read the same output through tail_check.py
     result = run_tail_check(outputs[bench], tmp_path)

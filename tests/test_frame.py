@@ -1,8 +1,10 @@
 """Frame check of the committed LEF views."""
 
 import json
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,6 +14,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import check_frame  # noqa: E402
 
 FRAME = json.loads((ROOT / "layout" / "frame.json").read_text())
+PORTS = json.loads((ROOT / "layout" / "ports.json").read_text())
 BUF = (ROOT / "lef" / "knit_buf.lef").read_text()
 EF = (ROOT / "lef" / "knit_ef.lef").read_text()
 
@@ -21,7 +24,7 @@ def test_committed_views_keep_the_frame():
         text = path.read_text()
         name = check_frame.parse(text)[0]
         print(f"checking {path.name}")
-        assert check_frame.faults(text, FRAME, check_frame.LINES[name]) == []
+        assert check_frame.faults(text, FRAME, PORTS[name]) == []
 
 
 def test_command_line_passes_on_committed_views():
@@ -45,7 +48,7 @@ def edited(text, old, new):
 ])
 def test_outline_just_past_the_limits(size, expected):
     print(f"outline {size}")
-    found = check_frame.faults(edited(BUF, "SIZE 45.000 BY 50.000 ;", size), FRAME, check_frame.LINES["knit_buf"])
+    found = check_frame.faults(edited(BUF, "SIZE 45.000 BY 50.000 ;", size), FRAME, PORTS["knit_buf"])
     if expected is None:
         # a width a column more or less still fits; the VBT pin then misses the new edge
         assert not [f for f in found if "height" in f or "whole number" in f]
@@ -56,7 +59,7 @@ def test_outline_just_past_the_limits(size, expected):
 def test_output_pin_a_little_off_its_track():
     print("Y moved 0.01 um down")
     text = edited(BUF, "RECT 44.000 34.000 45.000 34.800 ;", "RECT 44.000 33.990 45.000 34.790 ;")
-    assert any("Y is not on track pair 0" in f for f in check_frame.faults(text, FRAME, check_frame.LINES["knit_buf"]))
+    assert any("Y is not on track pair 0" in f for f in check_frame.faults(text, FRAME, PORTS["knit_buf"]))
 
 
 def test_follower_output_on_a_track_fails():
@@ -66,7 +69,7 @@ def test_follower_output_on_a_track_fails():
     pin = EF[start:end]
     moved = pin.split("LAYER")[0] + "LAYER Metal2 ;\n        RECT 20.000 30.400 21.000 31.200 ;\n    END\n  "
     text = EF[:start] + moved + EF[end:]
-    assert any("Y is on a line track" in f for f in check_frame.faults(text, FRAME, check_frame.LINES["knit_ef"]))
+    assert any("Y is no Metal4 column pin" in f for f in check_frame.faults(text, FRAME, PORTS["knit_ef"]))
 
 
 def test_missing_vbt_fails():
@@ -74,7 +77,7 @@ def test_missing_vbt_fails():
     start = BUF.index("PIN VBT\n")
     end = BUF.index("END VBT\n", start) + len("END VBT\n")
     text = BUF[:start] + BUF[end:]
-    assert any("VBT does not run edge to edge" in f for f in check_frame.faults(text, FRAME, check_frame.LINES["knit_buf"]))
+    assert any("VBT does not run edge to edge" in f for f in check_frame.faults(text, FRAME, PORTS["knit_buf"]))
 
 
 def test_garbled_lef_fails():
@@ -95,11 +98,74 @@ def test_metal2_on_a_free_track_fails():
     print("a Metal2 obstruction on track pair 2 of knit_buf")
     text = with_obstruction("20.000 26.000 21.000 26.400")
     assert len(check_frame.obstructions(text)) == len(check_frame.obstructions(BUF)) + 1
-    assert any("Metal2 on free track pair 2" in f for f in check_frame.faults(text, FRAME, check_frame.LINES["knit_buf"]))
+    assert any("Metal2 on free track pair 2" in f for f in check_frame.faults(text, FRAME, PORTS["knit_buf"]))
 
 
 def test_metal2_just_clear_of_a_free_track_passes():
     print("a Metal2 obstruction 0.22 um below track pair 3")
     low = FRAME["tracks"][3][1] - FRAME["track_width"] / 2 - 0.22
     text = with_obstruction(f"20.000 {low - 0.4:.3f} 21.000 {low:.3f}")
-    assert not [f for f in check_frame.faults(text, FRAME, check_frame.LINES["knit_buf"]) if "free track" in f]
+    assert not [f for f in check_frame.faults(text, FRAME, PORTS["knit_buf"]) if "free track" in f]
+
+
+def test_output_on_the_wrong_pair_fails():
+    print("knit_buf's Y and Y_N drawn on track pair 1")
+    pair_0, pair_1 = FRAME["tracks"][0], FRAME["tracks"][1]
+    half = FRAME["track_width"] / 2
+    text = BUF
+    for old, new in zip(pair_0, pair_1):
+        text = edited(text, f"RECT 44.000 {old - half:.3f} 45.000 {old + half:.3f} ;", f"RECT 44.000 {new - half:.3f} 45.000 {new + half:.3f} ;")
+    found = check_frame.faults(text, FRAME, PORTS["knit_buf"])
+    assert any("Y is not on track pair 0" in f for f in found)
+    assert any("Y_N is not on track pair 0" in f for f in found)
+
+
+def test_input_at_the_wrong_edge_fails():
+    print("knit_buf's A pin moved to the right edge")
+    y = FRAME["tracks"][0][0]
+    half = FRAME["track_width"] / 2
+    text = edited(BUF, f"RECT 0.000 {y - half:.3f} 1.000 {y + half:.3f} ;", f"RECT 44.000 {y - half:.3f} 45.000 {y + half:.3f} ;")
+    assert any("A is not on track pair 0 at the left edge" in f for f in check_frame.faults(text, FRAME, PORTS["knit_buf"]))
+
+
+def test_port_planned_on_both_edges_needs_both():
+    print("a plan that puts A on both edges, against knit_buf's LEF")
+    plan = {"lines": [{"p": "A", "n": "A_N", "edge": "both", "pair": 0}, {"p": "Y", "n": "Y_N", "edge": "right", "pair": 0}]}
+    found = check_frame.faults(BUF, FRAME, plan)
+    assert any("A is not on track pair 0 at the right edge" in f for f in found)
+    assert not any("at the left edge" in f for f in found)
+
+
+def test_second_input_on_its_own_pair():
+    print("a plan with a second input on pair 1 that knit_buf lacks, and one that frees pair 0")
+    plan = dict(PORTS["knit_buf"], lines=PORTS["knit_buf"]["lines"] + [{"p": "CK", "n": "CK_N", "edge": "left", "pair": 1}])
+    assert any("no PIN CK" in f for f in check_frame.faults(BUF, FRAME, plan))
+    plan = {"lines": [{"p": "A", "n": "A_N", "edge": "left", "pair": 1}, {"p": "Y", "n": "Y_N", "edge": "right", "pair": 1}]}
+    assert any("Metal2 on free track pair 0" in f for f in check_frame.faults(BUF, FRAME, plan))
+
+
+def test_pin_outside_the_plan_fails():
+    print("knit_buf checked against a plan that lacks Y")
+    plan = {"lines": [{"p": "A", "n": "A_N", "edge": "left", "pair": 0}]}
+    found = check_frame.faults(BUF, FRAME, plan)
+    assert any("PIN Y is not in the port plan" in f for f in found)
+
+
+def test_column_pin_off_the_grid_fails():
+    print("knit_ef's Y moved 1 um off its grid line")
+    start = EF.index("PIN Y\n")
+    end = EF.index("END Y\n", start)
+    pin = EF[start:end]
+    moved = re.sub(r"RECT 14\.600 (\S+) 15\.400", r"RECT 15.600 \1 16.400", pin)
+    assert moved != pin
+    text = EF[:start] + moved + EF[end:]
+    assert any("Y is no Metal4 column pin" in f for f in check_frame.faults(text, FRAME, PORTS["knit_ef"]))
+
+
+def test_every_built_slice_has_a_plan_and_a_view():
+    cells = tomllib.loads((ROOT / "signoff" / "knit.toml").read_text())["library"]["cells"]
+    print(f"built slices: {', '.join(cells)}")
+    assert cells
+    for cell in cells:
+        assert cell in PORTS
+        assert (ROOT / "lef" / f"{cell}.lef").is_file()
