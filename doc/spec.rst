@@ -141,10 +141,11 @@ Fixtures
 --------
 
 Until knit_bias exists, every bench and every ``signoff`` check drives VBT
-from one replica: an ideal 1 mA reference from VCC into a diode-connected
-npn13G2 (Nx = 1) with the tails' emitter resistor, rppd w = 1 um, l = 1 um,
-to VEE. VBT then tracks VBE over temperature as the bias cell will. A tail
-of Nx emitters has an emitter resistor Nx times as wide and carries Nx mA.
+from one replica: an ideal reference current from VCC into a diode-connected
+npn13G2 of one emitter over the emitter resistor of a one-emitter tail, given
+below. VBT then tracks VBE over temperature as the bias cell will. A tail of
+Nx emitters has an emitter resistor Nx times as wide and carries Nx times the
+reference.
 
 The base currents of the tails come out of the 1 mA, so VBT sags as the load
 on it grows. The replica serves one slice's tails, at most 12 mA of them. The
@@ -160,16 +161,18 @@ each row its own knit_bias, or stays below that load on one.
 
    * - Fixture
      - Where
-     - What
-   * - replica
+   * - ``replica``
      - VBT of every slice
-     - 1 mA into npn13G2 Nx = 1 over rppd 1 um by 1 um
-   * - line load
+   * - ``line_load``
      - every line output checked on its own
-     - RL, rppd 2 um by 0.5 um, from each side to VCC
-   * - follower load
+   * - ``follower_load``
      - knit_ef's Y and Y_N
-     - 20 fF from each side to VCC
+
+The fixtures are defined once, in ``benches/fixtures.sp``, which every bench
+and every cell fixture of ``signoff/knit.toml`` includes:
+
+.. literalinclude:: ../benches/fixtures.sp
+   :language: spice
 
 
 The slice frame
@@ -178,41 +181,75 @@ The slice frame
 Every slice is drawn on one frame, defined once in ``layout/knit_frame.rb``.
 Slices abut at column edges with no spacing, and rows stack by mirroring in
 y so that two rows share a rail edge. Coordinates are in um from the lower
-left corner of the outline, which is drawn on prBoundary.
+left corner of the outline, which is drawn on prBoundary. The frame's
+numbers live in ``layout/frame.json`` and the place of every line port in
+``layout/ports.json``. The generators draw from both, ``layout/check_frame.py``
+holds each slice's LEF to them, and the tables below are generated from them.
+
+.. include:: spec_frame.rst
+
+Line ports
+~~~~~~~~~~
+
+A line port is a pair of Metal2 tracks, P on the upper track of its pair and
+N on the lower, with a 1 um pin at the slice edge.
+
+* Inputs enter at the left edge and outputs leave at the right edge. A
+  slice's first input and its first output sit on track pair 0, so that an
+  output meets the next slice's input where the two abut.
+* A second input enters on pair 1 and a third on pair 2: CK of knit_latch,
+  D1 and CK of knit_sel2, OFS of knit_ckbuf.
+* A slice with several outputs gives output k on pair k: Q0 to Q3 of
+  knit_div2, Y0 to Y3 of knit_ckbuf and knit_reg4's Q0 to Q3.
+* A port on both edges passes its line through the slice on one pair.
+  knit_term50 is drawn so, and you place it just left of the input it
+  terminates.
+* A port that no track can take is a column port, a Metal4 pin on a column
+  grid line inside the slice, reached from above: knit_ef's follower outputs,
+  knit_reg4's clock, knit_bias's IREF and knit_c2c's VDD.
+
+A track pair that a slice does not use is free of Metal2 across the whole
+slice, and a line passes such a slice on that pair. The tiler draws the
+Metal2 through it. A line cannot pass a slice that uses all four pairs, so
+such a slice stands at the end of a line's way or the line turns around it.
+
+A line turns to another pair, or to a slice in the other row, inside a
+frame-only slice, which carries the rails, the ring and VBT and nothing else.
+There the tiler takes the pair from its Metal2 tracks up to Metal4 on two
+column grid lines, across the shared rail edge if the line changes rows, and
+down to the tracks it must reach. Rows that share an edge are mirrored, so a
+pair keeps its number in both rows, and its P track is the one farther from
+the VEE rail in either row.
+
+Stacking rows
+~~~~~~~~~~~~~
+
+Two rows that stack share one rail edge and its rail. The level above, the
+tiler of knit_row5 and knit_ser4 or your own block, joins what sharing does
+not.
 
 .. list-table::
    :header-rows: 1
 
-   * - Item
-     - Value
-   * - height
-     - 50
-   * - width
-     - a whole number of 5 um columns
-   * - VEE rail
-     - TopMetal1, y 0 to 8, edge to edge
-   * - VCC rail
-     - TopMetal2, y 42 to 50, edge to edge
-   * - VBT track
-     - Metal3, 0.8 wide, centred at y 3.86, edge to edge
-   * - signal tracks
-     - four Metal2 pairs, 0.8 wide, P above N, 1.6 from P to N, 3.6 from pair to pair
-   * - track pair 0
-     - P at y 34.4, N at y 32.8
-   * - track pairs 1 to 3
-     - P at y 30.8, 27.2 and 23.6, N 1.6 below each
-   * - ring
-     - ptap1, 0.78 wide, centred on the outline
-   * - tail row
-     - npn13G2 origins at y 5.0, so that the base strips lie under VBT
-   * - device rows
-     - 6.21 apart when two rows share a leg of the npn13G2 substrate rings
+   * - Rows share
+     - Joined by abutment
+     - You join
+   * - the VCC edge
+     - VCC, and VEE through the ring's Metal1 along that edge
+     - the VEE rails of the two rows, since the ring is no supply path, and
+       VBT of each row
+   * - the VEE edge
+     - VEE and the ring
+     - VCC of each row, and VBT of each row
 
-An input enters at the left edge on track pair 0 and the output leaves the
-right edge on the same pair, where the next slice's input enters. A track that
-a slice does not use is kept free of Metal2 across the whole slice, so that
-the tiler can run a line through it. Every port is labelled on its metal in
-the top cell. Pins are 1 um long at the edge.
+VBT is one track a row, so each row's tails take their bias where you feed
+that track. The frame test arrays of ``signoff/frame.toml`` declare these
+nets joined, and LVS of an array shows them apart until you join them.
+
+Metals
+~~~~~~
+
+Every port is labelled on its metal in the top cell.
 
 .. list-table:: Metal use
    :header-rows: 1
@@ -226,7 +263,7 @@ the top cell. Pins are 1 um long at the edge.
    * - Metal3
      - VBT, and wiring that crosses the tracks
    * - Metal4
-     - connections between rows on the column grid, and knit_ef's output pins
+     - turns between pairs and rows on the column grid, and column ports
    * - Metal5
      - supply straps up to the rails
    * - TopMetal1, TopMetal2
@@ -246,57 +283,46 @@ Slices
    * - Cell
      - Function
      - Ports
-     - State
    * - knit_ef
      - emitter follower to L2
      - A, A_N, Y, Y_N, VCC, VEE, VBT
-     - built
    * - knit_buf
      - CML buffer
      - A, A_N, Y, Y_N, VCC, VEE, VBT
-     - built
    * - knit_latch
      - D-latch, transparent while CK is high
      - D, D_N, CK, CK_N, Q, Q_N, VCC, VEE, VBT
-     - not built
    * - knit_sel2
      - clocked 2:1 selector, Y = CK ? D1 : D0
      - D0, D0_N, D1, D1_N, CK, CK_N, Y, Y_N, VCC, VEE, VBT
-     - not built
    * - knit_div2
      - static divide-by-2, Q0 from the master, Q1, Q2 and Q3 from the slave
      - CK, CK_N, Q0 to Q3 with their _N, VCC, VEE, VBT
-     - not built
    * - knit_reg4
      - input register of knit_ser4, four bits and two half-word latches
      - D0 to D3, CK, Q0 to Q3, each with _N, VCC, VEE, VBT
-     - not built
    * - knit_ckbuf
      - clock buffer with duty-cycle trim, four outputs
      - A, A_N, OFS, OFS_N, Y0 to Y3 with their _N, VCC, VEE, VBT
-     - not built
    * - knit_bias
      - tail-current bias
      - VBT, VCC, VEE, IREF
-     - not built
    * - knit_c2c
      - CMOS-to-CML input buffer
      - A, VDD, Y, Y_N, VCC, VEE, VBT
-     - not built
    * - knit_term50
      - termination of an off-chip input
      - P, N, VCC
-     - not built
    * - knit_row5
      - abutted row of the five central slices, knit_ef last
      - as abutment joins them
-     - not built
    * - knit_ser4
      - 4:1 serialiser macro
      - D0 to D3, CK, OFS, Y, CK4O with their _N, VCC, VEE, VBT
-     - not built
 
-knit_pkdet and knit_ser8 follow in the next release.
+knit_pkdet and knit_ser8 follow in the next release. ``signoff/knit.toml``
+lists the slices that are built, and ``signoff/pending`` holds the rows and
+cells of the rest.
 
 knit_ef
 ~~~~~~~
@@ -374,6 +400,36 @@ knit_term50
    which lie in parallel with the line when OFS is held by a source, are
    therefore at least 2 kohm a side. Row ``term50_rin`` checks it on a
    knit_ckbuf input, at the fast corner too.
+
+knit_ser4 names
+   The sections below name the parts of knit_ser4 and of knit_sel2 so.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Name
+        - Part
+      * - SEL_A
+        - first-stage knit_sel2 that takes D0 and D2, clocked by Q0 of knit_div2
+      * - SEL_B
+        - first-stage knit_sel2 that takes D1 and D3, clocked by Q1 of knit_div2
+      * - LA, LB
+        - retiming knit_latch on the output of SEL_A and of SEL_B, on opposite
+          phases of CK
+      * - SEL_F
+        - final knit_sel2, which takes LA and LB and drives Y, clocked by CK from
+          knit_ckbuf
+      * - TAS
+        - transadmittance stage, the emitter-degenerated pair with split tails
+          that turns one data input of a knit_sel2 into a current ("Development
+          of integrated analog multiplexers", section 4.2.1)
+      * - mixer 1, mixer 2
+        - the two pairs of current switches of a knit_sel2 (section 4.2.2), each
+          under one TAS. Mixer 1 takes CK as it comes and passes its TAS to Y
+          while CK is high, mixer 2 takes CK crossed and passes its TAS while CK
+          is low. In SEL_F, mixer 1 carries LA and mixer 2 carries LB.
+      * - CK4O
+        - word clock to the parallel side, from Q2 of knit_div2
 
 knit_ser4 inputs
    knit_ser4 registers D0 to D3 together on the falling edge of CK4O, the
