@@ -11,6 +11,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV := build/venv
 PY := $(VENV)/bin/python
 
+# the signoff configurations: the slices, and the frame test arrays
+CONFIGURATIONS := knit frame
+
 # the built slices, as signoff/knit.toml lists them
 CELLS := $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/knit.toml", "rb"))["library"]["cells"])')
 ifeq ($(CELLS),)
@@ -23,7 +26,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 TIMES ?=
 timed = $(if $(TIMES),/usr/bin/time -f "$(1) %e %U %S" -a -o $(TIMES))
 
-.PHONY: all views check test signoff clean
+.PHONY: all views check test signoff configurations clean
 
 # every view from source
 all: $(GDS) $(LEF)
@@ -57,9 +60,15 @@ $(VENV)/ready: requirements.txt
 	$(call timed,venv) $(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
+# every signoff configuration, each run whole; a failed one does not stop the next
 signoff:
-	$(call timed,signoff) $(SIGNOFF) run signoff/knit.toml
-	$(call timed,signoff-frame) $(SIGNOFF) run signoff/frame.toml
+	@status=0; for name in $(CONFIGURATIONS); do \
+	  echo "$(SIGNOFF) run signoff/$$name.toml"; \
+	  $(call timed,signoff-$$name) $(SIGNOFF) run signoff/$$name.toml || status=1; \
+	done; exit $$status
+
+configurations:
+	@echo $(CONFIGURATIONS)
 
 clean:
 	rm -rf build

@@ -478,9 +478,15 @@ Corners and verification
 
 ``signoff run signoff/knit.toml`` runs every row at each corner on the
 netlist extracted from the layout. The limits live in
-``signoff/knit.limits.toml``, and the tables below are generated from it. A
-row whose cell or bench is not built yet stands in ``signoff/pending`` with
-its reason.
+``signoff/knit.limits.toml`` and the corners in ``signoff/corners.toml``, and
+the tables below are generated from both. A row whose cell or bench is not
+built yet stands in ``signoff/pending`` with its reason.
+
+``signoff run signoff/frame.toml`` runs the frame test arrays at the same
+corners. ``benches/rows_static.sp`` drives each row of the three arrays with
+devices as ``benches/buf_static.sp`` drives knit_buf, and the rows of
+``signoff/frame.limits.toml`` hold the swing of every row to the swing limit
+of a lone slice.
 
 There are three corners. tt is typical. ss has the slow HBT, resistor and
 capacitor models, 100 C and VEE 3 % low. ff has the fast models, 0 C and VEE

@@ -4,6 +4,8 @@ import json
 import sys
 from pathlib import Path
 
+from spec_rows import number, table
+
 ROOT = Path(__file__).resolve().parents[1]
 FRAME = ROOT / "layout" / "frame.json"
 PORTS = ROOT / "layout" / "ports.json"
@@ -14,27 +16,11 @@ def fail(message):
     sys.exit(f"spec_frame: {message}")
 
 
-def number(value):
-    """Write a length in um without a trailing .0."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        fail(f"{value!r} is not a number")
-    return f"{value:g}"
-
-
 def span(values):
     """Write a [low, high] pair as a range of y."""
     if not isinstance(values, list) or len(values) != 2:
         fail(f"{values!r} is not a [low, high] pair")
     return f"y {number(values[0])} to {number(values[1])}"
-
-
-def table(title, header, rows):
-    """An RST list-table."""
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for cells in [header] + rows:
-        lines.append("   * - " + cells[0])
-        lines.extend(f"     - {cell}" for cell in cells[1:])
-    return lines + [""]
 
 
 def frame_rows(frame):

@@ -49,3 +49,40 @@ def test_bounds_read_in_words(tmp_path):
     assert run(source, target).returncode == 0
     text = target.read_text()
     assert "at least 2 V" in text and "at most 3 V" in text and "1 to 5 V" in text
+
+
+ROW = '[[spec]]\nname = "a"\nfigure = "b.a"\ncell = "c"\nabout = "x"\nmin = 2\nunit = "V"\n'
+CORNER = '[[corner]]\nname = "{}"\ntemp = 27\nvdd = 4.2\n'
+
+
+def test_corners_come_from_an_included_file(tmp_path):
+    print("a limits file whose corners lie in the file it includes")
+    corners = tmp_path / "corners.toml"
+    corners.write_text(CORNER.format("tt") + CORNER.format("slow"))
+    source = tmp_path / "limits.toml"
+    source.write_text(f'include = "{corners}"\n' + ROW)
+    target = tmp_path / "out.rst"
+    result = run(source, target)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    text = target.read_text()
+    assert "   * - slow" in text and "   * - tt" in text
+    assert f"from {source} and {corners}." in text
+
+
+def test_missing_include_fails(tmp_path):
+    print("an include that names no file, must fail")
+    source = tmp_path / "limits.toml"
+    source.write_text(f'include = "{tmp_path / "nothing.toml"}"\n' + CORNER.format("tt") + ROW)
+    result = run(source, tmp_path / "out.rst")
+    assert result.returncode != 0 and "cannot read" in result.stderr
+
+
+def test_corner_in_both_files_fails(tmp_path):
+    print("the same corner in the limits file and its include, must fail")
+    corners = tmp_path / "corners.toml"
+    corners.write_text(CORNER.format("tt"))
+    source = tmp_path / "limits.toml"
+    source.write_text(f'include = "{corners}"\n' + CORNER.format("tt") + ROW)
+    result = run(source, tmp_path / "out.rst")
+    assert result.returncode != 0 and "corner tt is defined twice" in result.stderr
