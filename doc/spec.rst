@@ -197,36 +197,64 @@ N on the lower, with a 1 um pin at the slice edge.
 * Inputs enter at the left edge and outputs leave at the right edge. A
   slice's first input and its first output sit on track pair 0, so that an
   output meets the next slice's input where the two abut.
-* A second input enters on pair 1 and a third on pair 2: CK of knit_latch,
-  D1 and CK of knit_sel2, OFS of knit_ckbuf.
+* Input k enters on pair k: CK of knit_latch on pair 1, D1 and CK of
+  knit_sel2 on pairs 1 and 2, OFS of knit_ckbuf on pair 1, and D0 to D3 of
+  knit_reg4 on pairs 0 to 3.
 * A slice with several outputs gives output k on pair k: Q0 to Q3 of
   knit_div2, Y0 to Y3 of knit_ckbuf and knit_reg4's Q0 to Q3.
 * A port on both edges passes its line through the slice on one pair.
-  knit_term50 is drawn so, and you place it just left of the input it
-  terminates.
-* A port that no track can take is a column port, a Metal4 pin on a column
-  grid line inside the slice, reached from above: knit_ef's follower outputs,
-  knit_reg4's clock, knit_bias's IREF and knit_c2c's VDD.
+  knit_term50 is drawn so on pair 0, and you place it just left of the input
+  it terminates. A drive of it on another pair comes when an off-chip input
+  needs one. In knit_ser4 only CK comes from off the chip.
+* A port that no track can take, or that is no line, is a column port: a
+  Metal4 pin on a column grid line inside the slice, at the x that
+  ``layout/ports.json`` gives once the slice is built. knit_ef's follower
+  outputs, knit_reg4's clock, knit_bias's IREF and knit_c2c's CMOS input A
+  and VDD are column ports. You reach a column port along its grid line from
+  the slice's VCC edge, through a frame-only slice that stands opposite it
+  in the other row. Two facing slices never put column ports on one grid
+  line.
 
 A track pair that a slice does not use is free of Metal2 across the whole
 slice, and a line passes such a slice on that pair. The tiler draws the
-Metal2 through it. A line cannot pass a slice that uses all four pairs, so
-such a slice stands at the end of a line's way or the line turns around it.
+Metal2 through it. A pair that a slice uses stays free of Metal2 within the
+pin length and the Metal2 spacing of an edge where the slice has no pin on
+that pair, so that it never meets a neighbour's pin. Where two slices abut,
+each pin meets a pin of the same pair or the edge of a frame-only slice. A
+line cannot pass a slice that uses all four pairs, so such a slice stands at
+the end of a line's way or the line turns around it.
 
-A line turns to another pair, or to a slice in the other row, inside a
-frame-only slice, which carries the rails, the ring and VBT and nothing else.
-There the tiler takes the pair from its Metal2 tracks up to Metal4 on two
-column grid lines, across the shared rail edge if the line changes rows, and
-down to the tracks it must reach. Rows that share an edge are mirrored, so a
-pair keeps its number in both rows, and its P track is the one farther from
-the VEE rail in either row.
+Turns
+~~~~~
+
+A line turns to another pair, to a slice in the other row, or from P to N,
+inside a frame-only slice, which carries the rails, the ring and VBT and
+nothing else. Its column grid lines are the lines x = 5, 10, and so on
+inside it. The two edge lines are left to the neighbours.
+
+* The tiler takes each half of the pair from its Metal2 track up to Metal4
+  on a grid line of its own, across the shared rail edge if the line changes
+  rows, and down to the track it must reach. A grid line carries one net.
+* A crossed turn lands the P grid line on the N track, which inverts the
+  line.
+* In a frame-only slice a track may carry pieces of several lines, the line
+  that leaves turning up before the line that arrives turns down.
+* The tiler gives both halves of a pair the same Metal4 length and the same
+  cuts, adding an open stub to the shorter half. A straight change of rows
+  leaves the halves 3.2 um apart, twice the P-to-N pitch, before the stub.
+* Lines that must match, such as the two inputs of SEL_F, the clocks of LA
+  and LB, and Q0 and Q1 into SEL_A and SEL_B, get equal Metal4 and Metal2
+  lengths in the same way.
+
+Rows that share an edge are mirrored, so a pair keeps its number in both
+rows, and its P track is the one farther from the VEE rail in either row.
 
 Stacking rows
 ~~~~~~~~~~~~~
 
 Two rows that stack share one rail edge and its rail. The level above, the
 tiler of knit_row5 and knit_ser4 or your own block, joins what sharing does
-not.
+not. knit_ser4's two rows share the VCC edge.
 
 .. list-table::
    :header-rows: 1
@@ -235,16 +263,23 @@ not.
      - Joined by abutment
      - You join
    * - the VCC edge
-     - VCC, and VEE through the ring's Metal1 along that edge
-     - the VEE rails of the two rows, since the ring is no supply path, and
-       VBT of each row
+     - VCC, and VEE through the ring's Metal1 and the substrate
+     - the VEE rails of the two rows, with TopMetal1 straps outside the rows
+       or over frame-only slices, since the ring is no supply path
    * - the VEE edge
      - VEE and the ring
-     - VCC of each row, and VBT of each row
+     - the VCC rails of the two rows, with TopMetal2 straps, which may cross
+       any slice
 
-VBT is one track a row, so each row's tails take their bias where you feed
-that track. The frame test arrays of ``signoff/frame.toml`` declare these
-nets joined, and LVS of an array shows them apart until you join them.
+A TopMetal1 strap never crosses a slice with devices, because the VCC via
+stacks of such a slice pass TopMetal1 under its VCC rail. The ring's Metal1
+joins the VEE of two rows that share VCC, so LVS does not show a missing
+TopMetal1 strap. knit_ser4 checks its straps with a rule of its own.
+
+VBT is one track a row, and you feed each row's track from its knit_bias.
+You join the tracks of two rows only where one knit_bias serves both. The
+frame test arrays of ``signoff/frame.toml`` declare VBT and the unshared
+rail joined.
 
 Metals
 ~~~~~~
@@ -312,7 +347,7 @@ Slices
      - A, VDD, Y, Y_N, VCC, VEE, VBT
    * - knit_term50
      - termination of an off-chip input
-     - P, N, VCC
+     - P, N, VCC, VEE, VBT, the last two passing through
    * - knit_row5
      - abutted row of the five central slices, knit_ef last
      - as abutment joins them
@@ -348,9 +383,9 @@ Two follower stages take the line to L2 for taps that are no knit input.
      - Nx = 1, 1 mA, four
      - two collector diodes under each first follower, one under each second
 
-knit_ef's output pins are Metal4 rectangles above the tracks at x 15.0 and
-30.0, off every line track, so abutment never joins the output to a line
-input. It stands last in knit_row5.
+knit_ef's output pins are Metal4 column ports above the tracks, on the grid
+lines that the port table gives and off every line track, so abutment never
+joins the output to a line input. It stands last in knit_row5.
 
 knit_buf
 ~~~~~~~~
@@ -410,26 +445,43 @@ knit_ser4 names
       * - Name
         - Part
       * - SEL_A
-        - first-stage knit_sel2 that takes D0 and D2, clocked by Q0 of knit_div2
+        - first-stage knit_sel2 that takes D0 on its input D0 and D2 on D1,
+          clocked by Q0 of knit_div2
       * - SEL_B
-        - first-stage knit_sel2 that takes D1 and D3, clocked by Q1 of knit_div2
+        - first-stage knit_sel2 that takes D1 on its input D0 and D3 on D1,
+          clocked by Q1 of knit_div2
       * - LA, LB
-        - retiming knit_latch on the output of SEL_A and of SEL_B, on opposite
-          phases of CK
+        - retiming knit_latch on the output of SEL_A and of SEL_B. LA takes CK
+          crossed and LB takes it as it comes, so each holds while SEL_F
+          passes it.
       * - SEL_F
-        - final knit_sel2, which takes LA and LB and drives Y, clocked by CK from
-          knit_ckbuf
+        - final knit_sel2, which takes LB on its input D0 and LA on D1 and
+          drives Y, clocked by CK from knit_ckbuf
       * - TAS
         - transadmittance stage, the emitter-degenerated pair with split tails
           that turns one data input of a knit_sel2 into a current ("Development
           of integrated analog multiplexers", section 4.2.1)
       * - mixer 1, mixer 2
-        - the two pairs of current switches of a knit_sel2 (section 4.2.2), each
-          under one TAS. Mixer 1 takes CK as it comes and passes its TAS to Y
-          while CK is high, mixer 2 takes CK crossed and passes its TAS while CK
-          is low. In SEL_F, mixer 1 carries LA and mixer 2 carries LB.
+        - the two pairs of current switches of a knit_sel2 (section 4.2.2).
+          Mixer 1 steers the current of the TAS of D1, takes CK as it comes
+          and passes to Y while CK is high. Mixer 2 steers the current of the
+          TAS of D0, takes CK crossed and passes while CK is low. In SEL_F,
+          mixer 1 carries LA and mixer 2 carries LB.
       * - CK4O
-        - word clock to the parallel side, from Q2 of knit_div2
+        - word clock to the parallel side, from Q2 of knit_div2, which
+          switches opposite to Q1, so that CK4O falls as SEL_B turns to D3
+      * - UI
+        - one bit at the serial rate, 15.6 ps at 64 Gb/s
+      * - closing edge
+        - the clock edge that ends a latch's transparent phase
+
+knit_ser4 floorplan
+   Before knit_ser4 is tiled, this specification gains its floorplan and a
+   route table that takes every line of the macro through the free pairs of
+   each span and the turns of its frame-only slices, with the macro's ports
+   placed. Four pairs are few where SEL_A and SEL_B stand opposite each other,
+   and the table shows whether more pairs, column ports for the macro's
+   inputs or another order are needed.
 
 knit_ser4 inputs
    knit_ser4 registers D0 to D3 together on the falling edge of CK4O, the

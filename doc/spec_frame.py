@@ -74,7 +74,10 @@ def port_rows(ports):
             if "p" not in entry:
                 fail(f"{cell}: garbled column port {entry}")
             names = ", ".join(entry[key] for key in ("p", "n") if key in entry)
-            rows.append([f"``{cell}``", names, "Metal4 column pin inside", ""])
+            where = "Metal4 column pin inside"
+            if "x" in entry:
+                where += ", on grid lines x " + " and ".join(number(x) for x in entry["x"])
+            rows.append([f"``{cell}``", names, where, ""])
     return rows
 
 

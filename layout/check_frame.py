@@ -60,7 +60,7 @@ def covers(rects, layer, x1, y1, x2, y2):
 
 
 def line_pins(plan):
-    """Return {pin: (edges, pair, side)} for the line ports of a slice's plan, and its column pins."""
+    """Return {pin: (edges, pair, side)} of a slice's line ports, and {pin: x or None} of its column pins."""
     lines = {}
     for entry in plan.get("lines", []):
         edges = ("left", "right") if entry["edge"] == "both" else (entry["edge"],)
@@ -68,7 +68,11 @@ def line_pins(plan):
             if key in entry:
                 known = lines.get(entry[key])
                 lines[entry[key]] = (tuple(sorted(set(edges + (known[0] if known else ())))), entry["pair"], side)
-    columns = [entry[key] for entry in plan.get("columns", []) for key in ("p", "n") if key in entry]
+    columns = {}
+    for entry in plan.get("columns", []):
+        for side, key in enumerate(("p", "n")):
+            if key in entry:
+                columns[entry[key]] = entry["x"][side] if "x" in entry else None
     return lines, columns
 
 
@@ -116,9 +120,22 @@ def faults(text, frame, plan):
             if not covers(rects, "Metal2", x1, y - half, x1 + frame["pin_length"], y + half):
                 found.append(f"{name}: {pin} is not on track pair {pair} at the {edge} edge, y {y:g}")
 
-    # column ports: Metal4 on the column grid, off every track and edge
+    # a used pair stays clear of an edge where it has no pin, so that it
+    # meets no pin of the neighbour there
+    for pair, (p_y, n_y) in enumerate(frame["tracks"]):
+        if pair not in used:
+            continue
+        low, high = min(p_y, n_y) - half - SPACE, max(p_y, n_y) + half + SPACE
+        for edge in ("left", "right"):
+            if any(p == pair and edge in edges for edges, p, _ in lines.values()):
+                continue
+            x1, x2 = (0.0, frame["pin_length"] + SPACE) if edge == "left" else (width - frame["pin_length"] - SPACE, width)
+            if any(r[1] < x2 and r[3] > x1 and r[2] < high and r[4] > low for r in metal2):
+                found.append(f"{name}: Metal2 of pair {pair} reaches the {edge} edge, where the slice has no pin on it")
+
+    # column ports: Metal4 on their planned grid line, off every track and edge
     track_ys = [y for pair in frame["tracks"] for y in pair]
-    for pin in column_ports:
+    for pin, x in sorted(column_ports.items()):
         rects = pins.get(pin)
         if rects is None:
             found.append(f"{name}: no PIN {pin}")
@@ -126,9 +143,12 @@ def faults(text, frame, plan):
         for layer, x1, y1, x2, y2 in rects:
             on_track = layer == "Metal2" and any(y1 < y + half and y2 > y - half for y in track_ys)
             at_edge = x1 <= TOLERANCE or x2 >= width - TOLERANCE
-            centre = (x1 + x2) / 2 / frame["column"]
-            if layer != "Metal4" or on_track or at_edge or not near(centre, round(centre)):
+            centre = (x1 + x2) / 2
+            on_grid = near(centre / frame["column"], round(centre / frame["column"]))
+            if layer != "Metal4" or on_track or at_edge or not on_grid:
                 found.append(f"{name}: {pin} is no Metal4 column pin on the grid, off the tracks and edges")
+            elif x is not None and not near(centre, x):
+                found.append(f"{name}: {pin} is at x {centre:g}, planned at x {x:g}")
 
     # every pin is a rail, VBT or a planned port
     planned = set(lines) | set(column_ports) | {"VCC", "VEE", "VBT"}

@@ -18,8 +18,7 @@ row2 = row1 + Knit::ROW_PITCH
 # an output column (one shift diode over a tail); the lanes that come down
 # from the upper row land on the top device of each column
 first_p = 9.2
-out_p = 15.0
-out_n = 30.0
+out_p, out_n = s.column_x("Y")
 first_n = 35.8
 
 # Devices
@@ -97,7 +96,7 @@ s.wire("Metal1", lane, [out_n, upper], [out_n, shift2_n.collector.bottom])
 pin_y = 36.3
 [["Y", out_p], ["Y_N", out_n]].each do |name, x|
   s.stack(x, pin_y, "Metal1", "Metal4")
-  s.column_pin(name, x, pin_y)
+  s.column_pin(name, pin_y)
 end
 
 # Diode columns

@@ -407,15 +407,24 @@ module Knit
       [p_y, n_y]
     end
 
-    # a column port: a Metal4 pin on a column grid line inside the slice,
-    # for taps that are no knit input and lines from the other row
-    def column_pin(name, x, y)
-      kind, = port_plan(name)
+    # the grid lines of a column port's P and N pins, from the plan
+    def column_x(name)
+      kind, entry, = port_plan(name)
       raise "#{@name}: #{name} is a line, not a column port" unless kind == "columns"
+      raise "#{@name}: ports.json gives no x for #{name}" unless entry["x"].is_a?(Array)
+      entry["x"]
+    end
+
+    # a column port: a Metal4 pin on its grid line inside the slice, at y
+    def column_pin(name, y)
+      _, entry, side = port_plan(name)
+      x = column_x(name)[side == :p ? 0 : 1]
       raise "#{@name}: column port #{name} at x #{x} is off the #{COLUMN} um grid" unless (x / COLUMN - (x / COLUMN).round).abs < 1e-9
+      raise "#{@name}: column port #{name} at x #{x} is on the slice edge" unless x > 0 && x < @width
       box = RBA::DBox::new(x - 0.4, y - 0.8, x + 0.4, y + 0.8)
       box("Metal4", box)
       pin(name, "Metal4", box)
+      x
     end
 
     # Supplies

@@ -159,8 +159,35 @@ module Knit
           x += outline(name).width
           [cell, trans]
         end
+        check_junctions(i, row["slices"])
         @placed << placed
         puts "row #{i}: #{row['slices'].join(' | ')} at y #{format('%.1f', bottom)}#{mirrored ? ', mirrored' : ''}, x #{format('%.1f', (row['shift'] || 0) * COLUMN)} to #{format('%.1f', x)}"
+      end
+    end
+
+    # the y of each Metal2 line pin of a slice at one of its edges
+    def edge_pins(name, edge)
+      cell = @slices[name]
+      width = outline(name).width
+      number, = LAYERS.fetch("Metal2")
+      text_layer = @layout.find_layer(number, TEXT_DATATYPE)
+      return [] unless text_layer
+      labels = cell.shapes(text_layer).each.select(&:is_text?).map(&:text_string).uniq
+      labels.flat_map { |label| pins(cell, label) }.select do |metal, box|
+        metal == "Metal2" && (edge == :left ? box.left.abs < 1e-6 : (box.right - width).abs < 1e-6)
+      end.map { |_, box| box.center.y.round(3) }.sort
+    end
+
+    # every pin at a junction meets a pin on the same track, unless one
+    # side is a frame-only slice, where the tiler turns lines
+    def check_junctions(row, names)
+      names.each_cons(2) do |left, right|
+        outputs = edge_pins(left, :right)
+        inputs = edge_pins(right, :left)
+        next if edge_pins(left, :left).empty? && outputs.empty?
+        next if edge_pins(right, :right).empty? && inputs.empty?
+        next if outputs == inputs
+        refuse "row #{row}: #{left} | #{right}: pins at y #{outputs.inspect} meet pins at y #{inputs.inspect}"
       end
     end
 

@@ -169,3 +169,34 @@ def test_every_built_slice_has_a_plan_and_a_view():
     for cell in cells:
         assert cell in PORTS
         assert (ROOT / "lef" / f"{cell}.lef").is_file()
+
+
+def with_ef_obstruction(rect):
+    """knit_ef's LEF with one more Metal2 rectangle in its OBS."""
+    start = EF.index("\n  OBS\n")
+    return EF[:start] + edited(EF[start:], "\n    LAYER Metal2 ;\n", f"\n    LAYER Metal2 ;\n      RECT {rect} ;\n")
+
+
+def test_used_pair_at_an_edge_without_pin_fails():
+    print("Metal2 of pair 0 drawn up to knit_ef's right edge, where it has no pin")
+    y = FRAME["tracks"][0][0]
+    half = FRAME["track_width"] / 2
+    text = with_ef_obstruction(f"40.000 {y - half:.3f} 45.000 {y + half:.3f}")
+    assert any("pair 0 reaches the right edge" in f for f in check_frame.faults(text, FRAME, PORTS["knit_ef"]))
+
+
+def test_used_pair_just_clear_of_an_edge_passes():
+    print("Metal2 of pair 0 ending 0.22 um short of the pin length and spacing at knit_ef's right edge")
+    y = FRAME["tracks"][0][0]
+    half = FRAME["track_width"] / 2
+    end = 45.0 - FRAME["pin_length"] - 0.22
+    text = with_ef_obstruction(f"40.000 {y - half:.3f} {end:.3f} {y + half:.3f}")
+    assert not [f for f in check_frame.faults(text, FRAME, PORTS["knit_ef"]) if "reaches the right edge" in f]
+
+
+def test_column_pin_off_its_planned_line_fails():
+    print("knit_ef's plan moved to grid lines 10 and 35")
+    plan = {"lines": PORTS["knit_ef"]["lines"], "columns": [{"p": "Y", "n": "Y_N", "x": [10.0, 35.0]}]}
+    found = check_frame.faults(EF, FRAME, plan)
+    assert any("Y is at x 15, planned at x 10" in f for f in found)
+    assert any("Y_N is at x 30, planned at x 35" in f for f in found)

@@ -164,3 +164,24 @@ def test_bad_description_fails(slices, change, says):
     assert result.returncode != 0
     assert says in result.stderr + result.stdout
     assert not out.exists()
+
+
+@pytest.mark.parametrize("order, refused", [
+    (["knit_buf", "knit_ef"], False),
+    (["knit_ef", "knit_buf"], True),
+    (["knit_buf", "knit_blank2", "knit_ef"], False),
+])
+def test_pins_meet_at_each_junction(slices, tmp_path, order, refused):
+    print(f"row {' | '.join(order)}, refused: {refused}")
+    for name in ("knit_buf", "knit_ef"):
+        built = ROOT / "build" / "gds" / f"{name}.gds"
+        assert built.is_file(), f"{built} is missing; run make first"
+        (tmp_path / f"{name}.gds").write_bytes(built.read_bytes())
+    (tmp_path / "knit_blank2.gds").write_bytes((slices / "knit_blank2.gds").read_bytes())
+    description = {"name": "junction", "layout": f"{tmp_path}/{{cell}}.gds", "rows": [{"slices": order}]}
+    result, out = tile(tmp_path, description)
+    if refused:
+        assert result.returncode != 0
+        assert "knit_ef | knit_buf: pins at y [] meet pins at y [32.8, 34.4]" in result.stdout + result.stderr
+    else:
+        assert result.returncode == 0 and out.is_file()
