@@ -9,8 +9,15 @@ finding whose part is not built yet is covered by its row in
 R1 to R12 come from the review of the plan held before any design work.
 R13 to R15 come from a second review of the plan, filed as cases. Each case
 was run in the shortest form that shows it. The scripts, the deck and what
-they printed are in ``doc/review/``. R16 onwards come from a review of the
-specification as amended by R13 to R15 and by the first two slices.
+they printed are in ``doc/review/``. R16 to R24 come from a review of the
+specification as amended by R13 to R15 and by the first two slices. R25 to
+R30 come from a review of the first landing, and R31 to R40 from a reading
+of the port rules that answer R27.
+
+``doc/review/run_all.sh`` runs every study there again and rewrites each
+output file from what the study prints. Set ``PYTHON`` to an interpreter
+with numpy, such as ``build/venv/bin/python`` after ``make`` (``python3``
+unless set).
 
 
 Findings on the plan
@@ -133,7 +140,8 @@ Findings on the plan
        D3 capture and the new D0 capture, 15.6 ps at 64 Gb/s, or 3.1 ps
        inside the 20 % retiming margin. No launch edge, setup or hold was
        stated. The zero-delay model in ``doc/review/word_window`` finds a
-       1 UI window from every start state.
+       1 UI window from every start state (``word_window.py``,
+       ``output.txt``).
      - knit_ser4 registers D0 to D3 on the falling CK4O edge and holds D2 and
        D3 half a word longer in latches, so each line changes only while its
        selector passes the other input. In the same model the window is the
@@ -145,7 +153,8 @@ Findings on the plan
      - knit_term50 at 50 ohm a side lands in parallel with the input's own
        100 ohm load, 33 ohm, a reflection of -0.2 and 20 % less amplitude.
        Checked alone it reads 50 ohm. The deck in ``doc/review/termination``
-       prints 33.3 ohm at res_typ and 27 C.
+       prints 33.3 ohm at res_typ and 27 C (``term_input.sp``,
+       ``output.txt``).
      - knit_term50 is 100 ohm of rppd a side, drawn as RL, and is sized
        against all the input's resistance to AC ground, knit_ckbuf's offset
        resistors included. The same deck gives 49.8 ohm.
@@ -156,7 +165,7 @@ Findings on the plan
        Y - Y_N. The plan divided their difference by twice the 600 mV
        differential step and so read d/2, passing the 0.4 ps row up to
        0.8 ps. The script in ``doc/review/mismatch`` reads 0.300 ps for a
-       0.600 ps skew.
+       0.600 ps skew (``mismatch_area.py``, ``output.txt``).
      - The figure is divided by one full differential step, read at both
        data levels and averaged, with CK at 4 GHz and 32 GHz edges. The same
        script reads 0.600 ps at both levels.
@@ -171,8 +180,9 @@ A review of the specification, as amended by R13 to R15 and by knit_ef and
 knit_buf, read the requirements, the plan and the specification and nothing
 else of the project. It rebuilt the circuits from the values the
 specification states and ran them before layout. Its scripts and what they
-printed are in ``doc/review/specification``, where ``run.sh NAME.py`` runs
-one of them again.
+printed are in ``doc/review/specification``. Each figure below names the
+script and the output file it comes from, in that folder. ``run.sh NAME.py``
+there runs one study again and prints what it finds.
 
 .. list-table::
    :header-rows: 1
@@ -188,10 +198,11 @@ one of them again.
      - Every tail on VBT takes its base current out of the replica's ideal
        1 mA, so VBT sags as tails are added. At ss and 100 C one replica
        feeding 99 mA of tails, about knit_ser4's count, leaves them 28.5 %
-       low and the swing at 449 mVppd (``output/errors.out``). knit_bias
-       fails alike if it copies the fixture.
+       low and the swing at 429 mVppd (``replica_load.py``,
+       ``output/errors.out``). knit_bias fails alike if it copies the
+       fixture.
      - The replica serves one slice's tails, at most 12 mA, where the study
-       finds them 4.9 % low. knit_bias supplies the base currents from VCC,
+       finds them 4.8 % low. knit_bias supplies the base currents from VCC,
        keeps its own devices within the limits and states its largest load.
        knit_ser4 gives each row its own knit_bias or stays below that load.
      - ``ef_tail`` and ``buf_tail`` at tt, ss and ff, met. ``bias_tail`` at
@@ -202,7 +213,7 @@ one of them again.
        mixer 2 early by 0.6 ps passed, and a fault on mixer 1's branch could
        never fail it. Divided by +600 mV instead of the resting values, the
        average of the two data levels leaves only the clock feedthrough, 0.576
-       ps for any skew (``output/mismatch_calc.out``).
+       ps for any skew (``mismatch_calc.py``, ``output/mismatch_calc.out``).
      - The figure is written out once, as the difference of the two runs'
        areas over twice the difference of their resting values, positive
        when mixer 2 is late. The row bounds it on both sides, and the
@@ -215,7 +226,7 @@ one of them again.
      - knit_term50 and RL both return to VCC, so an AC-coupled clock centres
        on VCC, 0.15 V above the line's mean. With knit_buf's input stage as a
        stand-in for knit_ckbuf's, the switch's VBC reaches +0.33 V and the
-       tail's VCE 1.645 V (``output/acinput.out``).
+       tail's VCE 1.645 V (``acinput.py``, ``output/acinput.out``).
      - An off-chip input keeps the line's levels within 0.1 V, mean -0.25 V
        to -0.05 V. A source centred on VCC needs a termination that returns
        0.15 V below VCC. The VCE and VBC rows of a slice with an off-chip
@@ -226,7 +237,8 @@ one of them again.
      - The register of R13 needs ten latch clocks at R/4, but every output of
        knit_div2 and knit_ckbuf is taken and no line may be tapped twice.
        Built from two knit_ckbuf stages, its delay may reach 26 ps, 1.66 UI,
-       and the least retiming margin falls to 17 % (``output/timeline.out``).
+       and the least retiming margin falls to 17 % (``timeline.py``,
+       ``output/timeline.out``).
      - The register and its half-word latches are one slice, knit_reg4, with
        its clock fanned out inside. Its clock is a fourth divider output, Q3,
        matched to Q2. Rows bound its delay to 0.8 UI and the race of its
@@ -234,10 +246,12 @@ one of them again.
      - ``reg4_delay``, ``reg4_race`` and ``plan:cell:knit_reg4``, pending.
    * - R20
      - serious
-     - A macro-sized netlist of 449 npn13G2 took 526 CPU s for 5 ns of PRBS7
-       with ngspice's default solver and 107 CPU s with KLU, the two 0.0015 mV
-       apart (``output/chain.out``). The macro's rows as specified would need
-       about 165 or 33 CPU minutes against 25 for all rows.
+     - A macro-sized netlist of 449 npn13G2 took 1404 CPU s for 5 ns of
+       PRBS7 with ngspice's default solver and 522 CPU s with KLU, the two
+       0.0015 mV apart, on the machine named in the same file
+       (``budget_chain.py``, ``output/chain.out``). The macro's rows as
+       specified would need about 440 or 164 CPU minutes against 25 for all
+       rows (``estimate.py``, ``output/estimate.out``).
      - The macro's benches run with KLU, compared once with the default
        solver. Setup and hold run pass or fail at their limits and one step
        beyond. The macro's rows get their own budget line, measured on the
@@ -246,9 +260,10 @@ one of them again.
    * - R21
      - minor
      - The benches set the die's temperature while the model heats each
-       junction by 10 K to 15 K. At a true 0 C junction the floor margin at
-       ss is 44 mV, not about 0.1 V, partly because VRE is 0.32 V to 0.34 V
-       (``output/selfheat.out``).
+       junction by 10.0 K to 13.9 K at 0 C and by 9.0 K to 18.9 K at 100 C.
+       At a true 0 C junction the floor margin at ss is 44 mV, against 80 mV
+       with self-heating on, partly because VRE is 0.32 V to 0.34 V
+       (``selfheat.py``, ``output/selfheat.out``).
      - The specification says that the benches set the die's temperature. The
        stack table gives the floor margin also with self-heating off, and VRE
        as the replica sets it.
@@ -256,7 +271,8 @@ one of them again.
    * - R22
      - minor
      - knit_buf's resistor-biased followers carry 0.82 mA to 1.09 mA over the
-       points, and no row bounded them (``output/follower_current.out``).
+       points, and no row bounded them (``follower_current.py``,
+       ``output/follower_current.out``).
      - Rows bound each follower's current to 0.75 mA to 1.25 mA at every
        corner, and ``buf_tail`` covers the tail source alone.
      - ``buf_follower_p`` and ``buf_follower_n``, met at tt, ss and ff.
@@ -265,7 +281,8 @@ one of them again.
      - Only tt and ss were run, while low limits, terminations and hold races
        are worst at fast models and low resistance. With rppd at res_bcs and
        0 C and 1 kohm offset resistors, knit_term50 on a knit_ckbuf input gives
-       44.8 ohm, under 45 ohm.
+       44.8 ohm, under 45 ohm (``term_input.sp`` and ``output.txt`` in
+       ``doc/review/termination``).
      - A third corner, ff, with the fast models, 0 C and VEE 3 % high, for
        every row. knit_ckbuf's offset resistors are at least 2 kohm a side.
      - Every row at ff. The built slices' logic and rows pass there.
@@ -281,7 +298,236 @@ one of them again.
 
 The same review ran these cases without a failure. The VCE and VBC of knit_buf
 and knit_ef stayed within 1.549 V and +0.220 V at 0 C, 27 C and 100 C with
-VEE low, nominal and high (``output/headroom.out``). The BIAS divider gave
--0.153 V at tt, 27 C and nominal VEE, in the same run. The frame's row pitch of 6.21 um and the base strips under VBT
-match the kit's npn13G2. The register of R13 kept the word order at every
-register delay tried.
+VEE low, nominal and high (``headroom.py``, ``output/headroom.out``). The BIAS
+divider gave -0.153 V at tt, 27 C and nominal VEE, in the same run. The
+register of R13 kept the word order at every register delay tried
+(``timeline.py``, ``output/timeline.out``). The review also compared the
+frame's row pitch of 6.21 um and the base strips under VBT with the kit's
+npn13G2 and found them to match, but no script under ``doc/review`` records
+that comparison, so it cannot be rerun from there. ``drc`` of knit_buf and
+knit_ef in every ``signoff`` run places devices at that pitch and passes.
+
+
+Findings on the first landing
+-----------------------------
+
+A review of the first landing built arrays of knit_buf and knit_ef and
+frame-only slices of other widths, ran them through the kit's DRC and LVS
+with ``signoff``, and read the project as a newcomer would. Arrays of the two
+built slices, side by side and in two rows mirrored in y on either rail,
+were clean. The cases below would have broken the next slices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or why none
+     - Covered by
+   * - R25
+     - serious
+     - The ring drew each rail-edge stripe as one ptap1 as wide as the slice,
+       and the PCell centres its contacts, so the gap from a stripe's end to
+       its first contact changed with the width. Frame-only slices of 7
+       columns side by side broke Cnt.b at x = 35, 14 | 14 at x = 70, and two
+       rows of knit_buf | knit_buf shifted by a column broke CntB.a1, CntB.b
+       and CntB.b2 about 1,700 times along the shared edge.
+     - One ptap1 per 5 um column along each rail edge, joined by a Metal1
+       strip, so every contact sits at the same place in its column.
+     - ``drc`` of every array of ``signoff/frame.toml``, and the planted
+       fault ``tests/faults/ring_stripe.patch``, which restores the wide
+       stripe and must fail ``drc`` of frame_blank7_pair.
+   * - R26
+     - serious
+     - Nothing covered abutment of other widths or of stacked rows.
+     - ``signoff/frame.toml`` holds six arrays tiled by ``layout/knit_tile.rb``
+       from descriptions and hand-written CDL in ``tests/cases/frame/``:
+       frame-only slices 7 | 7, 14 | 14 and 9 | 7, two rows of knit_buf |
+       knit_ef sharing VCC and two sharing VEE, and two rows of knit_buf |
+       knit_buf with the upper row a column to the right. The specification
+       states which nets the level above joins when rows stack, and the
+       arrays declare them ``joined``. CI runs it whole beside
+       ``signoff/knit.toml``.
+     - ``drc`` of all six and ``lvs`` of the three with devices. ``lvs``
+       refuses a schematic with no device, so the frame-only arrays stand in
+       ``signoff/pending`` with a 'tool:' reason, and ``layout/check_rails.py``
+       (``tests/test_check_rails.py``) stands in for it.
+   * - R27
+     - serious
+     - The frame placed one input and one output, while the next slices have
+       second and third inputs, four outputs, lines that pass a slice and
+       lines to the other row.
+     - ``layout/ports.json`` places every port of every slice of the plan,
+       ``line_input``, ``line_port`` and ``column_pin`` of the frame library
+       draw from it by port name, and the specification states the rules
+       for further inputs and outputs, pass-through, turns and column ports,
+       and names the parts of knit_ser4.
+     - ``tests/test_frame.py`` fails a port on the wrong pair or edge, a
+       port planned on both edges with one pin, a pin outside the plan, a
+       column pin off the grid, and Metal2 on a free pair.
+   * - R28
+     - minor
+     - Facts lived in several files: the frame table, the tail currents of
+       the tests, the replica fixture in every bench and cell, the list of
+       built cells and the GDS layer numbers.
+     - The frame and port tables are generated from ``layout/frame.json`` and
+       ``layout/ports.json``. Tails are the npn13G2 with their base on VBT in
+       the schematic, each carrying its emitter count times the replica's
+       reference. The fixtures are ``benches/fixtures.sp``, included by every
+       bench and cell fixture. The Makefile takes the built cells from
+       ``signoff/knit.toml``. Layer numbers are read from the kit's
+       ``sg13g2.lyp``.
+     - ``tests/test_spec_frame.py``, ``tests/test_benches.py`` (tails printed
+       against tails on VBT, against Nx times the reference),
+       ``tests/test_docs.py`` (the README's cell table against
+       ``signoff/knit.toml``).
+   * - R29
+     - minor
+     - The review record did not reproduce: R16 quoted 449 mVppd where its
+       output said 429, no script wrote ``errors.out``, and R20's KLU figure
+       was typed into ``estimate.py``.
+     - Each output file under ``doc/review`` has the script that writes it,
+       ``replica_load.py`` writes ``errors.out``, and ``estimate.py`` reads
+       the CPU seconds of both solvers from ``chain.out``.
+       ``doc/review/run_all.sh`` reruns every study with the interpreter in
+       PYTHON, such as ``build/venv/bin/python``, which has numpy from
+       ``requirements.txt``, and fails when a study fails. The tables above
+       quote the rewritten outputs.
+     - ``doc/review/run_all.sh``, whose last run ended "14 of 14 studies
+       done, 0 failed" in 2,248 s of wall time and 2,491 CPU s. It is not
+       part of CI.
+   * - R30
+     - minor
+     - On a stock Debian python3 ``pip install`` into the system is refused
+       (PEP 668), so ``make packages`` failed. PDK_ROOT was not stated, and
+       ``make test`` printed only dots.
+     - ``make`` makes a virtual environment in ``build/venv`` and installs
+       ``requirements.txt`` there. The README states PDK_ROOT and its
+       default. pytest runs verbose.
+     - ``.ci/run``, which starts from a clean build with an empty HOME.
+
+
+Findings on the port rules
+--------------------------
+
+The port rules of R27 were read against the plan and the specification
+alone, and worked on paper in the coordinates of ``layout/frame.json`` and
+``layout/ports.json``, with knit_ser4's slices placed in two mirrored rows.
+Nothing was simulated or drawn for these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or why none
+     - Covered by
+   * - R31
+     - blocker
+     - With D0 to D3, CK and OFS entering at the left edge, every order of
+       knit_ser4's slices tried needs more lines across some span than it
+       has free pairs. Just before SEL_A and SEL_B, which stand opposite each
+       other with only pair 3 free, nine lines meet eight pairs.
+     - Not fixed. The specification asks for knit_ser4's floorplan and a
+       route table before the macro is tiled, and names more pairs, column
+       ports for the macro's inputs and another order as the ways out.
+     - ``plan:view:ser4_floorplan``, pending.
+   * - R32
+     - serious
+     - Turns force unequal paths into SEL_F: LB changes rows and LA does
+       not, 27.6 um more Metal4 on P and 30.8 um on N with SEL_F in the
+       upper row. The clocks of LA and LB, and Q0 and Q1, split alike.
+     - The tiler gives lines that must match equal Metal4 and Metal2
+       lengths with open stubs (rule under "Turns").
+     - ``plan:tiler:turns``, and ``ser4_mismatch``, pending.
+   * - R33
+     - serious
+     - A straight change of rows leaves the halves of a pair 3.2 um of Metal4
+       apart, twice the P-to-N pitch.
+     - The tiler adds an open stub to the shorter half, so both carry the
+       same Metal4 and cuts.
+     - ``plan:tiler:turns``, pending.
+   * - R34
+     - serious
+     - No rule crossed a pair, while LA must take CK crossed to hold while
+       SEL_F passes it.
+     - A crossed turn lands the P grid line on the N track. The names table
+       says that LA takes CK crossed and LB takes it as it comes.
+     - ``plan:tiler:turns``, pending.
+   * - R35
+     - serious
+     - A column port's x was not in the port plan, no rule said from which
+       side it is reached, and facing slices could put column ports on one
+       grid line. Turn slices had no defined grid lines, and a track could
+       not carry two lines.
+     - ``layout/ports.json`` gives the x of every built column port, and the
+       generators and the frame check read it. A column port is reached from
+       the VCC edge through a frame-only slice opposite it, and facing
+       slices never share its grid line. Grid lines are x = 5, 10 and so on
+       inside a frame-only slice, edge lines excluded, one net each, and a
+       track there may carry pieces of several lines.
+     - ``tests/test_frame.py`` fails a column pin off its planned grid line.
+       The turn rules wait with ``plan:tiler:turns``.
+   * - R36
+     - minor
+     - knit_c2c's single-ended CMOS input sat on pair 0's P track, where
+       abutment would join it to a line output's P half, and the line-port
+       text left out knit_reg4's D1 to D3.
+     - knit_c2c's A is a column port. Input k enters on pair k, with
+       knit_reg4's D0 to D3 on pairs 0 to 3.
+     - The port table generated from ``layout/ports.json``,
+       ``tests/test_spec_frame.py``.
+   * - R37
+     - serious
+     - Abutment can leave a pin facing a slice that uses the same pair with
+       no pin there, so the line ends dead or shorts to the neighbour's
+       metal, for example knit_ckbuf's Y1 to Y3 against knit_div2.
+     - A used pair stays clear of an edge where the slice has no pin on it,
+       by the pin length and the Metal2 spacing. The tiler refuses a
+       junction where a pin meets no pin on its track, unless one side is a
+       frame-only slice.
+     - ``tests/test_frame.py`` (a used pair reaching such an edge fails, one
+       0.22 um short of the keep-out passes), ``tests/test_tile.py``
+       (knit_ef | knit_buf is refused, knit_buf | knit_ef and knit_buf |
+       knit_blank2 | knit_ef are tiled).
+   * - R38
+     - serious
+     - knit_term50 listed only P, N and VCC, though the frame runs VEE and
+       VBT through every slice, and it sat on pair 0 alone.
+     - Its ports are P, N, VCC, VEE and VBT, the last two passing through. In
+       knit_ser4 only CK comes from off the chip, on pair 0. A drive on
+       another pair comes when an input needs one.
+     - ``plan:cell:knit_term50``, pending.
+   * - R39
+     - serious
+     - Rows that share VCC are joined in VEE through the ring's Metal1 and
+       the substrate, so LVS does not show a missing VEE strap, and the ring
+       cannot carry a row's supply current. No metal was named for the
+       joins, and "join VBT of each row" could short two knit_bias outputs.
+     - The stacking table names TopMetal1 straps outside the rows or over
+       frame-only slices for VEE, and TopMetal2 straps for VCC. Each row's
+       VBT is fed from its knit_bias and joined only where one serves both.
+       knit_ser4's rows share the VCC edge.
+     - ``plan:check:ser4_straps``, pending.
+   * - R40
+     - minor
+     - The names table left open which input of SEL_A takes D0, which mixer
+       steers which TAS, the sense of Q2 against Q1, and what a UI and a
+       closing edge are.
+     - SEL_A takes D0 on D0 and D2 on D1, SEL_B D1 on D0 and D3 on D1, SEL_F
+       LB on D0 and LA on D1. Mixer 1 steers D1's TAS. Q2 switches opposite
+       to Q1, so CK4O falls as SEL_B turns to D3. A UI is one bit at the
+       serial rate, and a closing edge ends a latch's transparent phase.
+     - ``plan:fault:sel_a_data_swap`` and ``ser4_order``, pending.
+
+The same reading found these rules holding in the cases tried. A pair keeps
+its number and its P track stays farthest from VEE in a mirrored row. OFS
+passes knit_term50 on pair 1, and SEL_F's clock passes a latch on pair 2.
+Both halves of a pair carry the same Metal2 through a turn. Metal4 crosses a
+shared VCC edge inside frame-only slices with nothing in its way. No line is
+tapped twice, and the port names of ``layout/ports.json`` agree with the
+slice table.

@@ -44,7 +44,8 @@ within 3 % of -4.2 V. The kit's CMOS cells share VEE as their ground, because
 they tie the substrate to VSS.
 
 The benches set the temperature of the die. The kit's npn13G2 model includes
-self-heating, so a device's junction runs up to about 15 K above it. The
+self-heating, so a device's junction runs up to about 19 K above it
+(``doc/review/specification/output/selfheat.out``). The
 stack table therefore gives the floor margin also with self-heating off, so
 that a junction at exactly 0 C is covered, and it states VRE as the replica
 sets it at each point rather than as 0.3 V.
@@ -149,7 +150,7 @@ reference.
 
 The base currents of the tails come out of the 1 mA, so VBT sags as the load
 on it grows. The replica serves one slice's tails, at most 12 mA of them. The
-review study in ``doc/review/specification`` finds the tails 4.9 % low at ss
+review study in ``doc/review/specification`` finds the tails 4.8 % low at ss
 and 100 C with 12 mA on one replica, and 28.5 % low with 99 mA. knit_bias
 therefore supplies the base currents of the tails it feeds from VCC and not
 from its reference, keeps every device of its own within the VCE and VBC

@@ -1,9 +1,31 @@
 # CPU estimate of knit_ser4's specification rows from the measured chain run
 #
-# Anchor: 449 npn13G2 (56 knit_buf stages), 5.0 ns of PRBS7 at 64 Gb/s, pre-layout,
-# one thread: 106.6 CPU s with KLU, 526.2 CPU s with the default Sparse solver.
-ANCHOR_NS = 5.0
-CPU = {"KLU": 106.6, "Sparse": 526.2}
+# The anchor is the longest chain run of budget_chain.py, once with each
+# solver, read from the output file named on the command line:
+#   estimate.py output/chain.out
+import re, sys
+
+LINE = re.compile(r"stages=(\d+) hbt=(\d+) bits=(\d+) sim=([0-9.]+) ns solver=(\w+) \((\w+)\) cpu=([0-9.]+) s .* rc=0$")
+
+# Read the CPU seconds of the longest run that both solvers completed
+chain_runs = {}
+machine = "unknown machine"
+with open(sys.argv[1]) as chain:
+    for line in chain:
+        if line.startswith("machine: "):
+            machine = line.strip()[len("machine: "):]
+        m = LINE.match(line.strip())
+        if m:
+            stages, hbt, bits, ns, solver, option, cpu = m.groups()
+            chain_runs.setdefault((int(stages), int(bits)), {})[solver] = (int(hbt), float(ns), float(cpu))
+both = [key for key, solvers in chain_runs.items() if {"klu", "sparse"} <= solvers.keys()]
+if not both:
+    sys.exit(f"{sys.argv[1]}: no chain run with both KLU and the default solver")
+anchor = chain_runs[max(both, key=lambda key: chain_runs[key]["klu"][1])]
+hbt, anchor_ns, _ = anchor["klu"]
+cpu = {"KLU": anchor["klu"][2], "Sparse": anchor["sparse"][2]}
+print(f"anchor: {hbt} npn13G2, {anchor_ns:.2f} ns of PRBS7, {cpu['KLU']:.1f} CPU s with KLU, "
+      f"{cpu['Sparse']:.1f} CPU s with the default Sparse solver, on {machine}")
 
 # Simulated ns per corner, as the specification asks for them (assumed run lengths)
 runs = [
@@ -16,8 +38,8 @@ per_corner = sum(n * ns for _, n, ns in runs)
 for what, n, ns in runs:
     print(f"{n:3d} runs x {ns:.1f} ns  {what}")
 print(f"per corner {per_corner:.0f} ns, two corners {2*per_corner:.0f} ns")
-for solver, s in CPU.items():
-    rate = s / ANCHOR_NS
+for solver, s in cpu.items():
+    rate = s / anchor_ns
     print(f"{solver:6s}: {rate:.1f} CPU s per ns -> {2*per_corner*rate/60:.0f} CPU min for knit_ser4's rows alone (line: 25 for every row)")
     prbs_only = 2 * 4 * 4.5 * rate / 60
     print(f"        ser4_prbs runs alone: {prbs_only:.0f} CPU min")

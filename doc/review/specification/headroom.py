@@ -20,8 +20,11 @@ def bench(hbt, res, temp, vdd, state):
 def run(net, tag):
     path = f"stack/{tag}.cir"
     open(path, "w").write(net)
-    out = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2")).stdout
+    r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True,
+                       env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    if r.returncode:
+        sys.exit(f"ngspice failed on {path} (rc {r.returncode})")
+    out = r.stdout
     v = {}
     for line in out.splitlines():
         m = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)

@@ -1,5 +1,5 @@
 # Delay and 64 Gb/s eye of knit_buf and knit_ef, pre-layout
-import subprocess, os, sys, re
+import subprocess, os, sys, resource
 import numpy as np
 from slices import replica, buf, ef, header
 
@@ -38,15 +38,18 @@ def bench(hbt, res, temp, vdd, bits, tstop, sel="", inlo=-0.3, inhi=0.0):
     net += buf("drv2", "in", "inn", "l2", "l2n")
     net += ef("efd", "l2", "l2n", "ey", "eyn")
     net += "Cya ey vcc 20f\nCyb eyn vcc 20f\n"
-    net += f".options method=gear\n.control\nset num_threads=1\ntran 0.1p {tstop} 0 0.2p\nwrdata {sel}out.txt v(l1)-v(l1n) v(y)-v(yn) v(l2)-v(l2n) v(ey)-v(eyn)\nrusage cputime\n.endc\n.end\n"
+    net += f".options method=gear\n.control\nset num_threads=1\ntran 0.1p {tstop} 0 0.2p\nwrdata {sel}out.txt v(l1)-v(l1n) v(y)-v(yn) v(l2)-v(l2n) v(ey)-v(eyn)\n.endc\n.end\n"
     return net
 
 def run(net, tag):
     path = f"tran/{tag}.cir"
     open(path, "w").write(net.replace("wrdata out", f"wrdata {tag}_out").replace("wrdata ", "wrdata "))
+    t0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     r = subprocess.run(["ngspice", "-b", f"{tag}.cir"], capture_output=True, text=True, cwd="tran",
                        env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    cpu = re.findall(r"Total CPU time.*?([0-9.]+)", r.stdout + r.stderr)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - t0
+    if r.returncode:
+        sys.exit(f"ngspice failed on tran/{tag}.cir (rc {r.returncode})")
     d = np.loadtxt(f"tran/{tag}_out.txt")
     return d, cpu
 
@@ -70,9 +73,9 @@ if __name__ == "__main__":
         d, cpu = run(bench(hbt, res, temp, vdd, bits, f"{tstop:.4e}", sel=tag + "_"), tag)
         t = d[:, 0]; l1 = d[:, 1]; y = d[:, 3]; l2 = d[:, 5]; ey = d[:, 7]
         m = t > 10 * UI
-        print(cname, "cpu", cpu)
-        print(f"{cname}: buf delay (median,min,max) ps", [round(x * 1e12, 2) for x in delay(t[m], l1[m], y[m])])
-        print(f"{cname}: ef delay (median,min,max) ps", [round(x * 1e12, 2) for x in delay(t[m], l2[m], ey[m])])
+        print(f"{cname}: cpu {cpu:.1f} s")
+        print(f"{cname}: buf delay (median,min,max) ps", [round(float(x) * 1e12, 2) for x in delay(t[m], l1[m], y[m])])
+        print(f"{cname}: ef delay (median,min,max) ps", [round(float(x) * 1e12, 2) for x in delay(t[m], l2[m], ey[m])])
         print(f"{cname}: swing l1 {np.ptp(l1[m])*1e3:.0f} y {np.ptp(y[m])*1e3:.0f} ey {np.ptp(ey[m])*1e3:.0f} mVppd")
         # eye at the buffer output: sample the centre of each bit at the median delay
         dly = delay(t[m], l1[m], y[m])[0]
