@@ -26,7 +26,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 TIMES ?=
 timed = $(if $(TIMES),/usr/bin/time -f "$(1) %e %U %S" -a -o $(TIMES))
 
-.PHONY: all views check test signoff configurations clean
+.PHONY: all views check test signoff configurations review clean
 
 # every view from source
 all: $(GDS) $(LEF)
@@ -69,6 +69,10 @@ signoff:
 
 configurations:
 	@echo $(CONFIGURATIONS)
+
+# every study behind the review table, about 40 CPU minutes; not part of check
+review: $(VENV)/ready
+	PYTHON=$(PY) doc/review/run_all.sh
 
 clean:
 	rm -rf build

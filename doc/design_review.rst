@@ -14,10 +14,9 @@ specification as amended by R13 to R15 and by the first two slices. R25 to
 R30 come from a review of the first landing, and R31 to R40 from a reading
 of the port rules that answer R27.
 
-``doc/review/run_all.sh`` runs every study there again and rewrites each
-output file from what the study prints. Set ``PYTHON`` to an interpreter
-with numpy, such as ``build/venv/bin/python`` after ``make`` (``python3``
-unless set).
+``make review`` runs every study there again through
+``doc/review/run_all.sh`` and rewrites each output file from what the study
+prints, with the interpreter of ``build/venv``, which has numpy.
 
 
 Findings on the plan
