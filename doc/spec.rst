@@ -172,8 +172,8 @@ each row its own knit_bias, or stays below that load on one.
 The fixtures are defined once, in ``benches/fixtures.sp``, which every bench
 and every cell fixture of ``signoff/knit.toml`` includes:
 
-.. literalinclude:: ../benches/fixtures.sp
-   :language: spice
+.. include:: ../benches/fixtures.sp
+   :literal:
 
 
 The slice frame

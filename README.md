@@ -82,8 +82,8 @@ Place slices side by side with no spacing. A slice's first line input enters
 at its left edge on Metal2 track pair 0, and its first line output leaves the
 right edge on the same pair, so the next slice's input picks it up. doc/spec.rst
 gives the pair of every other port. Rows stack by mirroring in y, two rows
-sharing one rail edge, and you join the VBT tracks and the rails that the
-shared edge does not join. VCC is on TopMetal2 along the top edge and VEE on
+sharing one rail edge. You join the rail that the shared edge does not join,
+and feed each row's VBT track. VCC is on TopMetal2 along the top edge and VEE on
 TopMetal1 along the bottom edge, both edge to edge. Drive VBT from the
 tail-current bias, or in simulation from the replica of benches/fixtures.sp.
 knit_ef's outputs are Metal4 pins inside the slice, and you tap them from
