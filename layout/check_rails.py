@@ -11,19 +11,15 @@
 # ring's ptap1 to its Metal1.
 
 import json
-import os
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-FRAME = json.loads(Path(__file__).with_name("frame.json").read_text())
+# layers by the kit's names, as the LEF writer reads them from the kit
+from write_lef import LAYERS
 
-# Layers by the kit's names, from the kit's layer properties
-KIT_FOLDER = os.environ.get("KLAYOUT_PATH") or os.path.join(
-    os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-LAYER_FILE = os.path.join(KIT_FOLDER, "tech", "sg13g2.lyp")
+FRAME = json.loads(Path(__file__).with_name("frame.json").read_text())
 
 # the net of each frame layer
 RAILS = {"VEE": "TopMetal1", "VCC": "TopMetal2", "VBT": "Metal3"}
@@ -32,16 +28,6 @@ CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
 class RailError(Exception):
     """A reason why an array cannot be checked."""
-
-
-def kit_layers():
-    """Return {"Name.purpose": (layer, datatype)} of the kit's layer properties."""
-    try:
-        text = Path(LAYER_FILE).read_text()
-    except OSError as error:
-        raise RailError(f"cannot read the kit's layers: {error}")
-    return {name: (int(layer), int(datatype)) for name, layer, datatype
-            in re.findall(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)</source>", text)}
 
 
 def flat(layout, top, layer):
@@ -69,7 +55,7 @@ def labels(layout, top, layer):
 
 def faults(path):
     """List what breaks the rails of the frame-only array in a GDS."""
-    layers = kit_layers()
+    layers = LAYERS
     if not Path(path).is_file():
         raise RailError(f"{path} is missing")
     layout = db.Layout()

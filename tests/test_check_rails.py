@@ -14,7 +14,7 @@ import check_rails  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "frame"
 ARRAYS = ROOT / "build" / "arrays"
-LAYERS = check_rails.kit_layers()
+LAYERS = check_rails.LAYERS
 
 
 def frame_only():
