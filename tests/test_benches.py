@@ -11,6 +11,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import tail_check  # noqa: E402
+
 CASES = ROOT / "tests" / "cases" / "benches"
 TAIL_CHECK = ROOT / "benches" / "tail_check.py"
 FIGURE = re.compile(r"(\w+)\s*=\s*(\S+)")
@@ -180,8 +183,6 @@ def test_swing_and_sense(bench, outputs):
 def test_tail_currents(bench, outputs, tmp_path):
     cell = BENCHES[bench]
     found = figures(outputs[bench])
-    sys.path.insert(0, str(ROOT / "benches"))
-    import tail_check
     design_table = tail_check.read_design(cell)
     printed = sorted(name[len("tail_"):-len("_ma")] for name in found if name.startswith("tail_") and name.endswith("_ma"))
     print(f"{bench}: tails printed {printed}, tails on VBT {sorted(design_table)}")
