@@ -80,6 +80,37 @@ module Knit
   MIN_WIDTH = { "Metal1" => 0.16, "Metal2" => 0.2, "Metal3" => 0.2, "Metal4" => 0.2,
                 "Metal5" => 0.2, "TopMetal1" => 1.64, "TopMetal2" => 2.0 }
 
+  # DC current limits of the process specification, in mA, shared with the
+  # current-density check benches/density_check.py
+  DENSITY = JSON.parse(File.read(File.join(__dir__, "density.json")))
+
+  # the current that a wire of this width may carry
+  def self.capacity(metal, width)
+    limit = DENSITY["metals"].fetch(metal) { raise "density.json has no metal #{metal}" }
+    return limit["narrow_ma"] if width <= limit["narrow_width"]
+    limit["ma_per_um"] * width
+  end
+
+  # the least width, on a 10 nm step, that carries the current
+  def self.width_for(metal, current)
+    limit = DENSITY["metals"].fetch(metal) { raise "density.json has no metal #{metal}" }
+    least = MIN_WIDTH[metal]
+    return least if current <= limit["narrow_ma"]
+    [least, (current / limit["ma_per_um"] * 100.0 - 1e-6).ceil / 100.0].max
+  end
+
+  # the cuts of one via array that carry the current
+  def self.cuts_for(cut, current)
+    per_cut = DENSITY["cuts"].fetch(cut) { raise "density.json has no cut #{cut}" }
+    [1, (current / per_cut - 1e-9).ceil].max
+  end
+
+  # columns and rows of an array of n cuts, as square as it goes
+  def self.array_for(cuts)
+    columns = Math.sqrt(cuts).ceil
+    [columns, (cuts.to_f / columns).ceil]
+  end
+
   # SG13_dev npn13G2: emitter pitch, and the pitch at which two devices share
   # one 0.5 um leg of the 6.3 um substrate ring that each carries
   NPN_PITCH = 1.85
@@ -327,6 +358,26 @@ module Knit
           pad(METALS[level + 1], x, y, span_x + 2 * above, span_y + 2 * above)
         end
       end
+    end
+
+    # a stack that carries the current, each level with the cuts it needs;
+    # TopVia2 stays single, which carries 10 mA
+    def feed(x, y, from, to, current)
+      first = METALS.index(from)
+      last = METALS.index(to)
+      raise "#{@name}: bad feed #{from} to #{to}" unless first && last && first < last
+      (first...last).each do |level|
+        cut = CUTS[level]
+        cuts = Knit.cuts_for(cut, current)
+        raise "#{@name}: #{current} mA needs #{cuts} #{cut} cuts, and TopVia2 stays single" if cut == "TopVia2" && cuts > 1
+        columns, rows = Knit.array_for(cuts)
+        stack(x, y, METALS[level], METALS[level + 1], columns, rows)
+      end
+    end
+
+    # a Manhattan wire as wide as the current needs
+    def conductor(metal, current, *points)
+      wire(metal, Knit.width_for(metal, current), *points)
     end
 
     # a pad at least as wide as the metal's minimum, and 0.4 um on lower metals
