@@ -131,10 +131,10 @@ s.wire("Metal1", lane, [divider_x, bias_bottom.right.top], [divider_x, base_n.ba
 # VCC: follower collectors, divider top
 [follow_p, follow_n].each do |device|
   s.wire("Metal1", lane, [device.x, device.collector.bottom], [device.x, 44.2])
-  s.vcc_tap(device.x, 44.2)
+  s.vcc_tap(device.x, 44.2, current: 1.0)
 end
 s.wire("Metal1", lane, [bias_x, bias_top.top.bottom], [bias_x, 46.8])
-s.vcc_tap(bias_x, 46.8)
+s.vcc_tap(bias_x, 46.8, current: 0.4)
 
 # VEE: resistor ends down to the ring, the ring up to the rail
 ring = 0.0
@@ -145,7 +145,7 @@ s.wire("Metal1", lane, [degen_x + 1.0, tail_res.bottom.top], [degen_x + 1.0, rin
 s.wire("Metal1", lane, [bias_bottom.left.center.x, bias_bottom.left.bottom], [bias_bottom.left.center.x, Knit::HEIGHT])
 [3.0, 20.0, 40.0].each do |x|
   s.wire("Metal1", lane, [x, ring], [x, 1.6])
-  s.vee_tap(x, 1.6)
+  s.vee_tap(x, 1.6, current: 1.0)
 end
 
 s.write(out)

@@ -138,13 +138,13 @@ end
 # VCC: first-follower collectors, collector diode
 [[follow1_p.x, follow1_p], [follow1_n.x, follow1_n], [short_x, collector]].each do |x, device|
   s.wire("Metal1", lane, [x, device.collector.bottom], [x, 44.2])
-  s.vcc_tap(x, 44.2)
+  s.vcc_tap(x, 44.2, current: 1.0)
 end
 
 # VEE: the ring up to the rail
 [2.0, 22.5, 42.0].each do |x|
   s.wire("Metal1", lane, [x, 0.0], [x, 1.6])
-  s.vee_tap(x, 1.6)
+  s.vee_tap(x, 1.6, current: 1.0)
 end
 
 s.write(out)

@@ -454,7 +454,7 @@ module Knit
       bar = 47.6
       wire("Metal1", 0.7, [load_p.x, bar], [load_n.x + 2.0, bar])
       [load_p, load_n].each { |load| wire("Metal1", lane, [load.x + 1.0, load.top.bottom], [load.x + 1.0, bar]) }
-      vcc_tap(x + 2.5, bar)
+      vcc_tap(x + 2.5, bar, current: 3.0)
       [p_y, n_y]
     end
 
@@ -480,16 +480,16 @@ module Knit
 
     # Supplies
 
-    # a stack from Metal1 up to the VCC rail, under the rail
-    def vcc_tap(x, y)
+    # a stack from Metal1 up to the VCC rail, under the rail, for a current
+    def vcc_tap(x, y, current:)
       raise "#{@name}: VCC tap at y=#{y} is not under the rail" unless y - 1.0 >= VCC_RAIL[0] && y + 1.0 <= VCC_RAIL[1]
-      stack(x, y, "Metal1", "TopMetal2", 2, 2)
+      feed(x, y, "Metal1", "TopMetal2", current)
     end
 
-    # a stack from Metal1 up to the VEE rail, over the rail
-    def vee_tap(x, y)
+    # a stack from Metal1 up to the VEE rail, over the rail, for a current
+    def vee_tap(x, y, current:)
       raise "#{@name}: VEE tap at y=#{y} is not over the rail" unless y - 1.0 >= VEE_RAIL[0] && y + 1.0 <= VEE_RAIL[1]
-      stack(x, y, "Metal1", "TopMetal1", 2, 2)
+      feed(x, y, "Metal1", "TopMetal1", current)
     end
 
     # Output
