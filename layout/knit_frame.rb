@@ -116,6 +116,10 @@ module Knit
   NPN_PITCH = 1.85
   RING_ABUT = 5.8
 
+  # how far the via arrays of one pad may reach past each other for the
+  # current-density check to take the pad as a stack, in um
+  STACK_REACH = 0.3
+
   # One placed npn13G2 and its terminal boxes; mirrored, its collector
   # strip lies at the bottom
   class Npn
@@ -373,6 +377,37 @@ module Knit
         columns, rows = Knit.array_for(cuts)
         stack(x, y, METALS[level], METALS[level + 1], columns, rows)
       end
+    end
+
+    # a stack centred at (x, y) whose arrays nest, so that its current
+    # passes straight up: every level from Via1 to Via4 has the same
+    # columns x rows of cuts on tight pads, and TopVia1 as many cuts as fit
+    # within STACK_REACH of them; each array must carry the current, and
+    # the box that the lowest pad covers is returned
+    def nested_feed(x, y, from, to, current, columns:, rows:)
+      first = METALS.index(from)
+      last = METALS.index(to)
+      raise "#{@name}: bad nested feed #{from} to #{to}" unless first && last && first < last
+      raise "#{@name}: a #{columns} x #{rows} array needs the wider spacing of large arrays" if columns > 3 && rows > 3
+      pitch = CUT_SIZE["Via1"] + CUT_SPACE["Via1"]
+      span_x = CUT_SIZE["Via1"] + pitch * (columns - 1)
+      span_y = CUT_SIZE["Via1"] + pitch * (rows - 1)
+      (first...last).each do |level|
+        cut = CUTS[level]
+        across, up = columns, rows
+
+        # TopVia1 fills the same footprint, TopVia2 stays single
+        if cut == "TopVia1"
+          top_pitch = CUT_SIZE[cut] + CUT_SPACE[cut]
+          across, up = [span_x, span_y].map { |span| [((span + 2 * STACK_REACH - CUT_SIZE[cut]) / top_pitch + 1e-9).floor + 1, 1].max }
+        elsif cut == "TopVia2"
+          across, up = 1, 1
+        end
+        needed = Knit.cuts_for(cut, current)
+        raise "#{@name}: #{current} mA needs #{needed} #{cut} cuts, the nested feed at (#{x}, #{y}) has #{across * up}" if across * up < needed
+        stack(x, y, METALS[level], METALS[level + 1], across, up, tight: CUT_SPACE[cut] == CUT_SPACE["Via1"])
+      end
+      RBA::DBox::new(x - span_x / 2.0 - 0.05, y - span_y / 2.0 - 0.01, x + span_x / 2.0 + 0.05, y + span_y / 2.0 + 0.01)
     end
 
     # a Manhattan wire as wide as the current needs
