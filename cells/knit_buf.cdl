@@ -6,20 +6,22 @@
 XRLOAD_P VCC A VEE rppd w=2e-6 l=0.5e-6
 XRLOAD_N VCC A_N VEE rppd w=2e-6 l=0.5e-6
 
-* input followers to L1, resistor-biased
+* input followers to L1, resistor-biased; rppd 1.4 um wide carries up to
+* 1.68 mA, and its length keeps it at about 3.26 kohm
 XQFOLLOW_P VCC A FOLLOW_P VEE npn13G2 Nx=1
 XQFOLLOW_N VCC A_N FOLLOW_N VEE npn13G2 Nx=1
-XRFOLLOW_P FOLLOW_P VEE VEE rppd w=0.5e-6 l=6e-6
-XRFOLLOW_N FOLLOW_N VEE VEE rppd w=0.5e-6 l=6e-6
+XRFOLLOW_P FOLLOW_P VEE VEE rppd w=1.4e-6 l=17.28e-6
+XRFOLLOW_N FOLLOW_N VEE VEE rppd w=1.4e-6 l=17.28e-6
 
 * current switch, crossed so that Y follows A
 XQSWITCH_P CASCODE_N FOLLOW_P COMMON VEE npn13G2 Nx=2
 XQSWITCH_N CASCODE_P FOLLOW_N COMMON VEE npn13G2 Nx=2
 
-* tail source, 3 mA, with one collector diode for the spare VBE
+* tail source, 3 mA, with one collector diode for the spare VBE; XRTAIL is
+* a third of the replica's RE, 3.5 um wide for 4.2 mA
 XQDIODE COMMON COMMON TAIL VEE npn13G2 Nx=3
 XQTAIL TAIL VBT DEGEN VEE npn13G2 Nx=3
-XRTAIL DEGEN VEE VEE rppd w=3e-6 l=1e-6
+XRTAIL DEGEN VEE VEE rppd w=3.5e-6 l=1.21e-6
 
 * base stage driving the line
 XQBASE_P Y BIAS CASCODE_P VEE npn13G2 Nx=2

@@ -405,7 +405,7 @@ tail into a base stage that drives the next line.
      - line load
    * - followers
      - Nx = 1, about 1 mA
-     - biased by rppd 0.5 um by 6 um to VEE, so they need no tail source.
+     - biased by rppd 1.4 um by 17.28 um to VEE, so they need no tail source.
        Their current spreads with rppd, VEE and temperature, and rows
        ``buf_follower_p`` and ``buf_follower_n`` bound it.
    * - switch

@@ -5,11 +5,83 @@ require_relative "knit_frame"
 
 out = $out || "build/gds/knit_buf.gds"
 s = Knit::Slice::new("knit_buf", 9)
-lane = 0.4
-m2 = 0.6
 upper = Knit::UPPER_ROW
 lower = Knit::LOWER_ROW
 tail_row = Knit::TAIL_ROW
+
+# Currents in mA
+
+# Each path is drawn for the largest current that its specification rows
+# allow, times a margin: the tail 10 % over its 3 mA, a follower 1.25 mA,
+# the BIAS divider about 0.3 mA. The margin covers the current-density
+# check's own 10 % allowance and keeps its share near 0.8.
+margin = 1.25
+tail_current = margin * 3.3
+follower_current = margin * 1.25
+divider_current = margin * 0.4
+
+# Drawing helpers
+
+PITCH = Knit::CUT_SIZE["Via1"] + Knit::CUT_SPACE["Via1"]
+
+# space between Metal2 to Metal5 lines wider than 0.195 um (rule M2.e)
+WIDE_SPACE = 0.24
+
+# a point on the 5 nm drawing grid
+def snap(value)
+  (value / 0.005).round * 0.005
+end
+
+# the centre of a box, on the grid
+def centre(box)
+  [snap(box.center.x), snap(box.center.y)]
+end
+
+# the reach of the pads of a cut row centred on a strip
+def row_reach
+  Knit::CUT_SIZE["Via1"] / 2.0 + 0.01
+end
+
+# the most Via1 to Via4 cuts in a row along a strip, with the endcap
+def along(length)
+  ((length - 0.1 - Knit::CUT_SIZE["Via1"]) / PITCH + 1e-9).floor + 1
+end
+
+# a nested feed on a device strip: rows that run the strip's length, the
+# second one a pitch beyond the strip on the side `toward`
+def strip_feed(s, strip, from, to, current, rows: 1, toward: 1)
+  y = strip.center.y + toward * PITCH * (rows - 1) / 2.0
+  s.nested_feed(snap(strip.center.x), snap(y), from, to, current, columns: along(strip.width), rows: rows)
+end
+
+# a nested feed on an rppd head, its cuts clear of the body: `inward`
+# points from the head to the body, `across` cuts span the head's width
+def head_feed(s, head, inward, from, to, current, across:, deep: 2)
+  dx, dy = inward
+  body = dx != 0 ? (dx > 0 ? head.right + 0.13 : head.left - 0.13) : (dy > 0 ? head.top + 0.13 : head.bottom - 0.13)
+
+  # the inner cut keeps 0.025 um of pad clear of the body
+  clear = 0.025 + 0.05 + Knit::CUT_SIZE["Via1"] / 2.0
+  middle = body - (dx + dy) * (clear + PITCH * (deep - 1) / 2.0)
+  columns, rows = dx != 0 ? [deep, across] : [across, deep]
+  x, y = dx != 0 ? [middle, head.center.y] : [head.center.x, middle]
+  s.nested_feed(snap(x), snap(y), from, to, current, columns: columns, rows: rows)
+end
+
+# a Metal2 plate over an emitter stripe, as tall as the current needs,
+# from its bottom or down from its top
+def stripe_plate(s, stripe, current, bottom: nil, top: nil)
+  height = Knit.width_for("Metal2", current)
+  bottom ||= top - height
+  s.rect("Metal2", stripe.left, bottom, stripe.right, bottom + height)
+end
+
+# the lower pad of a feed, [width, height]
+def feed_pad(cut, current)
+  columns, rows = Knit.array_for(Knit.cuts_for(cut, current))
+  pitch = Knit::CUT_SIZE[cut] + Knit::CUT_SPACE[cut]
+  [columns, rows].map { |n| Knit::CUT_SIZE[cut] + pitch * (n - 1) + 2 * Knit::CUT_ENCLOSURE[cut][0] }
+end
 
 # Devices
 
@@ -28,123 +100,188 @@ diode = s.npn("XQDIODE", 3, s.abut_x(switch_n, 3), lower)
 # tail row: the tail source on VBT, under its diode
 tail = s.npn("XQTAIL", 3, diode.x, tail_row)
 
-# resistors
-follow_res_p = s.rppd("XRFOLLOW_P", 0.5, 6.0, 12.65, 1.5)
-follow_res_n = s.rppd("XRFOLLOW_N", 0.5, 6.0, 14.35, 1.5)
-tail_res = s.rppd("XRTAIL", 3.0, 1.0, 32.0, 1.6)
+# follower resistors lie over the VEE rail, one under VBT and one over it
+follow_res_p = s.rppd("XRFOLLOW_P", 1.4, 17.28, 2.0, 1.1, lying: true)
+follow_res_n = s.rppd("XRFOLLOW_N", 1.4, 17.28, 2.0, 4.4, lying: true)
+
+# tail resistor beside the tail, the divider under the VCC rail
+tail_res = s.rppd("XRTAIL", 3.5, 1.21, 32.0, 1.7)
 bias_top = s.rppd("XRBIAS_TOP", 0.5, 0.7, 40.5, 44.0)
 bias_bottom = s.rppd("XRBIAS_BOTTOM", 0.5, 26.0, 8.0, 48.0, lying: true)
-
-# lanes between devices
-follow_p_x = follow_res_p.x + 0.25
-follow_n_x = follow_res_n.x + 0.25
-cascode_p_x = switch_n.right_edge + 1.1
-common_x = diode.left_edge - 1.1
 
 # Input lines A and A_N on track pair 0
 
 a_y, an_y = s.line_input("A", follow_p, follow_n)
 
-# Followers FOLLOW_P and FOLLOW_N
+# Tail TAIL, DEGEN and VBT
 
-# emitters out sideways on Metal2, then down lanes on Metal1
-s.wire("Metal2", m2, [follow_p.emitter.left, upper], [follow_p_x + 0.2, upper])
-s.stack(follow_p_x, upper, "Metal1", "Metal2")
-s.wire("Metal2", m2, [follow_n.emitter.right, upper], [follow_n_x - 0.2, upper])
-s.stack(follow_n_x, upper, "Metal1", "Metal2")
-s.wire("Metal1", lane, [follow_p_x, upper], [follow_p_x, follow_res_p.top.bottom])
-s.wire("Metal1", lane, [follow_n_x, upper], [follow_n_x, follow_res_n.top.bottom])
+# The arrays at both ends of XRTAIL take every cut that fits along its
+# heads, since at 5 to 20 ohm a cut they sit in series with its 110 ohm
+# and set the tail current.
+head_cuts = along(tail_res.width - 0.04 + 2 * Knit::STACK_REACH)
 
-# lanes into the switch bases
-s.run(switch_p.base, follow_p_x + 0.2)
-s.run(switch_n.base, follow_n_x - 0.2)
+# tail emitter on a Metal2 plate out to the right, down onto XRTAIL
+degen_x = snap(tail_res.x + tail_res.width / 2.0)
+head = head_feed(s, tail_res.top, [0, -1], "Metal1", "Metal2", tail_current, across: head_cuts)
+plate_top = tail.emitter.top
+plate_height = Knit.width_for("Metal2", tail_current)
+s.rect("Metal2", tail.emitter.left, plate_top - plate_height, degen_x, plate_top)
+s.rect("Metal2", head.left, head.bottom, head.right, plate_top)
+
+# XRTAIL's far end straight into the VEE rail
+head_feed(s, tail_res.bottom, [0, 1], "Metal1", "TopMetal1", tail_current, across: head_cuts)
+
+# diode emitter on a Metal2 plate, straight down onto the tail's collector
+row = strip_feed(s, tail.collector, "Metal1", "Metal2", tail_current)
+stripe_plate(s, diode.emitter, tail_current, top: diode.collector.center.y - row_reach - WIDE_SPACE)
+s.rect("Metal2", row.left, row.bottom, row.right, diode.emitter.bottom)
+
+# tail base out to the left and up to the VBT track
+vbt_x = diode.left_edge - 1.1
+s.vbt_track
+s.run(tail.base, vbt_x - 0.2)
+s.stack(vbt_x, Knit::VBT_Y, "Metal1", "Metal3")
 
 # Switch emitters COMMON and the collector diode
 
-s.wire("Metal2", m2, [switch_p.emitter.left, lower], [switch_n.emitter.right, lower])
-s.wire("Metal2", m2, [switch_n.emitter.left, lower], [common_x + 0.2, lower])
-s.stack(common_x, lower, "Metal1", "Metal2")
-s.wire("Metal1", lane, [common_x, diode.base.bottom], [common_x, diode.collector.top])
-s.run(diode.base, common_x - 0.2)
-s.run(diode.collector, common_x - 0.2)
+# switch emitters on Metal2 plates, up to Metal3, across to the diode's
+# collector; COMMON keeps clear of the collector rows above it
+common_top = switch_p.collector.center.y - row_reach - WIDE_SPACE
+common_height = Knit.width_for("Metal3", tail_current)
+emitters = [switch_p, switch_n].map do |device|
+  stripe_plate(s, device.emitter, tail_current, top: common_top)
+  centre(device.emitter).tap { |x, y| s.feed(x, y, "Metal2", "Metal3", tail_current) }
+end
+diode_row = strip_feed(s, diode.collector, "Metal1", "Metal3", tail_current)
+left_x = emitters[0][0] - [common_height, feed_pad("Via2", tail_current)[0]].max / 2.0
+s.rect("Metal3", left_x, common_top - common_height, diode_row.right, common_top)
+s.rect("Metal3", diode_row.left, common_top - common_height, diode_row.right, diode_row.top)
 
-# Tail TAIL, DEGEN and VBT
+# diode base on its own small stack into COMMON
+base_x = diode.left_edge - 0.55
+common_y = snap(common_top - common_height / 2.0)
+s.run(diode.base, base_x - 0.2)
+s.wire("Metal1", 0.4, [base_x, diode.base.center.y], [base_x, common_y])
+s.stack(base_x, common_y, "Metal1", "Metal3")
 
-# diode emitter straight down onto the tail's collector
-tail_x = diode.x + Knit::NPN_PITCH
-s.wire("Metal2", m2, [tail_x, diode.emitter.top], [tail_x, tail.collector.center.y])
-s.stack(tail_x, tail.collector.center.y, "Metal1", "Metal2")
+# Followers FOLLOW_P and FOLLOW_N
 
-# tail emitter out to the right and down to its resistor
-degen_x = tail_res.x + 0.6
-s.wire("Metal2", m2, [tail.emitter.left, tail_row], [degen_x + 0.2, tail_row])
-s.stack(degen_x, tail_row, "Metal1", "Metal2")
-s.wire("Metal1", lane, [degen_x, tail_row], [degen_x, tail_res.top.bottom])
+# emitters up to Metal4, down over the lower row onto the far ends of the
+# resistors
+[[follow_p, follow_res_p], [follow_n, follow_res_n]].each do |device, resistor|
+  emitter = centre(device.emitter)
+  pad = feed_pad("Via2", follower_current)
+  s.feed(*emitter, "Metal2", "Metal4", follower_current)
+  end_box = head_feed(s, resistor.right, [-1, 0], "Metal1", "Metal4", follower_current, across: 3)
+  end_y = snap(end_box.center.y)
+  width = [Knit.width_for("Metal4", follower_current), end_box.height, pad[0]].max
+  s.wire("Metal4", width, [emitter[0], emitter[1] + pad[1] / 2.0], [emitter[0], end_y], [end_box.right, end_y])
+end
 
-# tail base out to the left and up to the VBT track
-s.vbt_track
-s.run(tail.base, common_x - 0.2)
-s.stack(common_x, Knit::VBT_Y, "Metal1", "Metal3")
+# switch bases from the follower wires, below the switches
+[[follow_p, switch_p], [follow_n, switch_n]].each do |device, switch|
+  tap_y = switch.base.bottom - 1.0
+  s.stack(device.x, tap_y, "Metal1", "Metal4")
+  s.wire("Metal1", 0.4, [device.x, tap_y], [device.x, switch.base.center.y])
+end
 
 # Switch collectors CASCODE_N and CASCODE_P on Metal3
 
-# CASCODE_N: left of switch_p, up and over to base_n's emitter
-cascode_n_x = switch_p.left_edge - 1.0
-over_x = base_n.right_edge + 1.0
-s.run(switch_p.collector, cascode_n_x - 0.2)
-s.stack(cascode_n_x, switch_p.collector.center.y, "Metal1", "Metal3")
-s.wire("Metal3", m2, [cascode_n_x, switch_p.collector.center.y], [cascode_n_x, 41.0], [over_x, 41.0], [over_x, upper])
-s.stack(over_x, upper, "Metal2", "Metal3")
-s.wire("Metal2", m2, [base_n.emitter.left, upper], [over_x + 0.2, upper])
+# both collectors leave through two cut rows along their strips
+cascode_width = Knit.width_for("Metal3", tail_current)
+collectors = [switch_p, switch_n].map { |device| strip_feed(s, device.collector, "Metal1", "Metal3", tail_current, rows: 2) }
+landing_y = collectors[0].bottom + cascode_width / 2.0
 
-# CASCODE_P: right of switch_n, up and over to base_p's emitter
-under_x = base_p.left_edge - 1.0
-s.run(switch_n.collector, cascode_p_x + 0.2)
-s.stack(cascode_p_x, switch_n.collector.center.y, "Metal1", "Metal3")
-s.wire("Metal3", m2, [cascode_p_x, switch_n.collector.center.y], [cascode_p_x, upper], [under_x, upper])
-s.stack(under_x, upper, "Metal2", "Metal3")
-s.wire("Metal2", m2, [under_x - 0.2, upper], [base_p.emitter.right, upper])
+# both base-stage emitters take Metal3 down through the same array, on
+# Metal2 plates clear of the output rows below them
+base_pad = feed_pad("Via2", tail_current)
+base_emitters = [base_p, base_n].map do |device|
+  stripe_plate(s, device.emitter, tail_current, bottom: device.collector.center.y + row_reach + WIDE_SPACE)
+  centre(device.emitter).tap { |x, y| s.feed(x, y, "Metal2", "Metal3", tail_current) }
+end
+
+# CASCODE_N: left of switch_p, up over the followers, down onto base_n
+row, (bx, by) = collectors[0], base_emitters[1]
+up_x = switch_p.left_edge - 2.0
+over_y = upper + 2.8
+s.conductor("Metal3", tail_current, [row.right, landing_y], [up_x, landing_y], [up_x, over_y], [bx, over_y],
+            [bx, by - base_pad[1] / 2.0])
+
+# CASCODE_P: right of switch_n, up between the rows, across onto base_p
+row, (bx, by) = collectors[1], base_emitters[0]
+up_x = diode.left_edge - 2.3
+across_y = by + 0.3
+s.conductor("Metal3", tail_current, [row.left, landing_y], [up_x, landing_y], [up_x, across_y],
+            [bx + [cascode_width, base_pad[0]].max / 2.0, across_y])
 
 # Outputs Y and Y_N on track pair 0
 
-y_x = base_p.x + Knit::NPN_PITCH / 2.0
-yn_x = base_n.x + Knit::NPN_PITCH / 2.0
-y_y = s.line_port("Y", y_x - 0.2)
-yn_y = s.line_port("Y_N", yn_x - 0.2)
-s.wire("Metal1", lane, [y_x, base_p.collector.top], [y_x, y_y])
-s.stack(y_x, y_y, "Metal1", "Metal2")
-s.wire("Metal1", lane, [yn_x, base_n.collector.top], [yn_x, yn_y])
-s.stack(yn_x, yn_y, "Metal1", "Metal2")
+# both collectors leave through two cut rows below their strips, up to
+# Metal4, and down onto their tracks through as many rows as a track holds
+track_rows = [((Knit::TRACK_WIDTH - 0.02 - Knit::CUT_SIZE["Via2"]) / PITCH + 1e-9).floor + 1, 3].min
+track_columns = (Knit.cuts_for("Via2", tail_current).to_f / track_rows).ceil
+[["Y", base_p], ["Y_N", base_n]].each do |name, device|
+  strip = strip_feed(s, device.collector, "Metal1", "Metal4", tail_current, rows: 2, toward: -1)
+  x = snap(strip.center.x)
+  _, entry, side = s.port_plan(name)
+  y = Knit::TRACKS[entry["pair"]][side == :p ? 0 : 1]
+  track = s.nested_feed(x, y, "Metal2", "Metal4", tail_current, columns: track_columns, rows: track_rows)
+  s.line_port(name, track.left)
+  width = [Knit.width_for("Metal4", tail_current), strip.width, track.width].max
+  s.wire("Metal4", width, [x, strip.top], [x, track.bottom])
+end
 
 # Base-stage bias BIAS
 
-bias_x = bias_top.x + 0.25
-bias_y = base_p.base.center.y
-s.run(base_p.base, base_n.base.right)
-s.run(base_n.base, bias_x + 0.2)
-s.wire("Metal1", lane, [bias_x, base_n.base.bottom], [bias_x, bias_top.bottom.bottom])
+# divider middle on Metal1, over both heads, from XRBIAS_TOP round to
+# XRBIAS_BOTTOM
+bias_x = bias_top.x + bias_top.width / 2.0
+bias_y = bias_top.bottom.center.y
 divider_x = bias_bottom.right.center.x
-s.wire("Metal1", lane, [divider_x, bias_bottom.right.top], [divider_x, base_n.base.bottom])
+s.conductor("Metal1", divider_current, [bias_top.bottom.right, bias_y], [divider_x, bias_y],
+            [divider_x, bias_bottom.right.top])
+
+# bases joined on Metal1, which carries base currents only, and taken
+# onto the divider through Metal2 right of base_n
+join_x = base_n.right_edge + 0.8
+base_y = base_p.base.center.y
+s.run(base_p.base, base_n.base.left)
+s.run(base_n.base, join_x)
+s.stack(join_x, base_y, "Metal1", "Metal2")
+s.wire("Metal2", 0.3, [join_x, base_y], [join_x, bias_y])
+s.stack(join_x, bias_y, "Metal1", "Metal2")
 
 # Supplies
 
-# VCC: follower collectors, divider top
+# VCC: follower collectors through a cut row up to Metal2, and up to the
+# rail each on its own feed; the divider top straight into the rail
 [follow_p, follow_n].each do |device|
-  s.wire("Metal1", lane, [device.x, device.collector.bottom], [device.x, 44.2])
-  s.vcc_tap(device.x, 44.2, current: 1.0)
+  row = strip_feed(s, device.collector, "Metal1", "Metal2", follower_current)
+  tap_y = Knit::VCC_RAIL[0] + 2.0
+  tap = s.nested_feed(device.x, tap_y, "Metal2", "TopMetal2", follower_current, columns: 3, rows: 2)
+  s.wire("Metal2", [row.width, tap.width, Knit.width_for("Metal2", follower_current)].max, [device.x, row.bottom],
+         [device.x, tap.top])
 end
-s.wire("Metal1", lane, [bias_x, bias_top.top.bottom], [bias_x, 46.8])
-s.vcc_tap(bias_x, 46.8, current: 0.4)
+s.vcc_tap(bias_x, bias_top.top.center.y, current: divider_current)
 
-# VEE: resistor ends down to the ring, the ring up to the rail
-ring = 0.0
-[[follow_p_x, follow_res_p], [follow_n_x, follow_res_n]].each do |x, resistor|
-  s.wire("Metal1", lane, [x, resistor.bottom.top], [x, ring])
+# VEE: each follower resistor's near end into the rail on its own feed
+[follow_res_p, follow_res_n].each do |resistor|
+  head_feed(s, resistor.left, [1, 0], "Metal1", "TopMetal1", follower_current, across: 3)
 end
-s.wire("Metal1", lane, [degen_x + 1.0, tail_res.bottom.top], [degen_x + 1.0, ring])
-s.wire("Metal1", lane, [bias_bottom.left.center.x, bias_bottom.left.bottom], [bias_bottom.left.center.x, Knit::HEIGHT])
-[3.0, 20.0, 40.0].each do |x|
-  s.wire("Metal1", lane, [x, ring], [x, 1.6])
+
+# VEE: the divider's far end down to the rail on Metal4, between the
+# follower resistors
+vee_x = bias_bottom.left.center.x
+vee_y = snap((follow_res_p.y + follow_res_p.width + follow_res_n.y) / 2.0)
+s.feed(vee_x, bias_bottom.left.center.y, "Metal1", "Metal4", divider_current)
+s.conductor("Metal4", divider_current, [vee_x, bias_bottom.left.center.y], [vee_x, vee_y])
+s.feed(vee_x, vee_y, "Metal4", "TopMetal1", divider_current)
+
+# VEE: the ring up to the rail, clear of the resistor feeds; the ring
+# carries no supply current of its own
+ring = 0.0
+[37.5, 40.5, 43.5].each do |x|
+  s.wire("Metal1", 0.4, [x, ring], [x, 1.6])
   s.vee_tap(x, 1.6, current: 1.0)
 end
 

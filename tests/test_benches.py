@@ -204,9 +204,11 @@ def test_tail_currents(bench, outputs, tmp_path):
 
 
 # Resistor-biased followers of knit_buf: the follower's emitter sits one VBE
-# below its base, and rppd 0.5 um x 6 um is 6 / 0.5 x 260 ohm of body plus
-# 35 ohm um / 0.5 um of contact at each end.
-FOLLOWER_RESISTOR_OHM = 6 / 0.5 * 260 + 2 * 35 / 0.5
+# below its base, and its rppd, sized in the schematic, is l / w x 260 ohm
+# of body plus 35 ohm um / w of contact at each end.
+FOLLOWER = re.search(r"^XRFOLLOW_P .* rppd w=(\S+)e-6 l=(\S+)e-6\s*$", (ROOT / "cells" / "knit_buf.cdl").read_text(), re.M)
+FOLLOWER_WIDTH, FOLLOWER_LENGTH = float(FOLLOWER.group(1)), float(FOLLOWER.group(2))
+FOLLOWER_RESISTOR_OHM = FOLLOWER_LENGTH / FOLLOWER_WIDTH * 260 + 2 * 35 / FOLLOWER_WIDTH
 FOLLOWER_VBE = 0.85
 FOLLOWER_TOLERANCE = 0.05
 
