@@ -170,12 +170,11 @@ s.stack(base_x, common_y, "Metal1", "Metal3")
 # resistors
 [[follow_p, follow_res_p], [follow_n, follow_res_n]].each do |device, resistor|
   emitter = centre(device.emitter)
-  pad = feed_pad("Via2", follower_current)
-  s.feed(*emitter, "Metal2", "Metal4", follower_current)
+  pad = s.nested_feed(*emitter, "Metal2", "Metal4", follower_current, columns: 3, rows: 2)
   end_box = head_feed(s, resistor.right, [-1, 0], "Metal1", "Metal4", follower_current, across: 3)
   end_y = snap(end_box.center.y)
-  width = [Knit.width_for("Metal4", follower_current), end_box.height, pad[0]].max
-  s.wire("Metal4", width, [emitter[0], emitter[1] + pad[1] / 2.0], [emitter[0], end_y], [end_box.right, end_y])
+  width = [Knit.width_for("Metal4", follower_current), end_box.height, pad.width].max
+  s.wire("Metal4", width, [emitter[0], pad.top], [emitter[0], end_y], [end_box.right, end_y])
 end
 
 # switch bases from the follower wires, below the switches
@@ -227,8 +226,11 @@ track_columns = (Knit.cuts_for("Via2", tail_current).to_f / track_rows).ceil
   y = Knit::TRACKS[entry["pair"]][side == :p ? 0 : 1]
   track = s.nested_feed(x, y, "Metal2", "Metal4", tail_current, columns: track_columns, rows: track_rows)
   s.line_port(name, track.left)
-  width = [Knit.width_for("Metal4", tail_current), strip.width, track.width].max
-  s.wire("Metal4", width, [x, strip.top], [x, track.bottom])
+  # the plate runs at least as far as it is wide, since the check takes a
+  # short plate's length for its width
+  least = Knit.width_for("Metal4", tail_current)
+  width = [least, strip.width, track.width].max
+  s.wire("Metal4", width, [x, [strip.top, track.bottom + least].max], [x, track.bottom])
 end
 
 # Base-stage bias BIAS
