@@ -509,8 +509,8 @@ def match_devices(cell, layout, graph, devices):
             raise CheckError(f"pins {names[net]} and {name} are shorted in the layout")
         names[net] = name
     vee = [net for net, name in names.items() if name == "VEE"]
-    if not vee:
-        raise CheckError("the layout has no VEE pin")
+    if not vee and any(placed.kind == "npn13G2" for placed in layout.devices):
+        raise CheckError("the layout has no VEE pin for the npn13G2 substrate")
 
     # the layout's netlist
     first = db.Netlist()
@@ -784,7 +784,8 @@ def judge(layout, graph, devices, states, indices, limits, dbu):
                       for state in states)
         if device.model == "rppd":
             width = spice_number(device.parameters.get("w", "")) * 1e6
-            items.append(Item("resistor", f"{device.name} rppd w={width:g} um", largest, width * limits.rppd_ma_per_um))
+            items.append(Item("resistor", f"{device.name} rppd w={width:g} um, {device.nets[0]} to {device.nets[1]}",
+                              largest, width * limits.rppd_ma_per_um))
         else:
             emitters = int(device.parameters.get("nx", "1"))
             substrate = max(abs(state[(device.name, 3)]) for state in states)
@@ -792,6 +793,18 @@ def judge(layout, graph, devices, states, indices, limits, dbu):
                 raise CheckError(f"{device.name}: substrate current {substrate:.4f} mA, more than the check leaves out")
             items.append(Item("npn13G2", f"{device.name} Nx={emitters}", largest, emitters * limits.npn_ma_per_emitter))
     return items
+
+
+def summary(items):
+    """The largest share of each kind of item, and of all."""
+    if not items:
+        raise CheckError("nothing to judge")
+    figures = {}
+    for kind in ("metal", "cut", "resistor", "npn13G2"):
+        shares = [item.share for item in items if item.kind == kind]
+        figures[f"{kind.lower()}_share"] = max(shares) if shares else 0.0
+    figures["share"] = max(item.share for item in items)
+    return figures
 
 
 def unequal_pairs(graph, net_of, net_pairs):
@@ -854,10 +867,8 @@ def main(arguments):
         print(f"  {line}")
     for first, second in unequal:
         print(f"density_check: {first} and {second} have different via arrays")
-    for kind in ("metal", "cut", "resistor", "npn13G2"):
-        shares = [item.share for item in items if item.kind == kind]
-        print(f"{kind.lower()}_share = {max(shares) if shares else 0.0:.4f}")
-    print(f"share = {items[0].share:.4f}")
+    for name, value in summary(items).items():
+        print(f"{name} = {value:.4f}")
     print(f"unequal_pairs = {len(unequal)}")
 
 
