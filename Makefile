@@ -44,6 +44,7 @@ views: all
 	cp $(LEF) lef/
 	$(PY) doc/spec_rows.py
 	$(PY) doc/spec_frame.py
+	$(PY) doc/spec_density.py
 
 # the project's tests, then the whole sign-off
 check: all

@@ -310,6 +310,105 @@ reserves its column over that slice, and the tiler runs only the pin's own
 net in that column there.
 
 
+Current density
+---------------
+
+A CML state can last indefinitely, so every wire, via array, contact and
+resistor of a slice carries its largest DC current for good. You draw each
+one for that current, at the hottest point of the operating range, within
+the process specification's limits. ``layout/density.json`` holds them, and
+the table below is generated from it by ``doc/spec_density.py``.
+
+.. include:: spec_density.rst
+
+Drawing from current
+~~~~~~~~~~~~~~~~~~~~
+
+The frame library sizes a wire or a stack from the current it must carry.
+``Slice#conductor(metal, current, *points)`` draws a wire as wide as the
+current needs, ``Slice#feed(x, y, from, to, current)`` draws a via stack
+whose every level has the cuts it needs, and ``vcc_tap`` and ``vee_tap``
+take the current of their tap. TopVia2 stays a single cut, which carries
+10 mA. Current leaves a device through a via row on its own terminal metal
+and travels on Metal2 and above, where a micrometre carries twice what it
+carries on Metal1. Both halves of a differential path get the same via
+arrays, because a cut is 5 to 20 ohm and one cut more on one side moves
+that side's delay.
+
+The check
+~~~~~~~~~
+
+``benches/density_check.py`` judges a slice at every corner, as the bench
+``NAME_density`` of ``signoff/knit.toml``. It reads the slice's GDS with
+KLayout, merges each metal into polygons, groups the cuts that join the
+same two polygons into one via array, and finds each kit device by its
+PCell. It runs the cell's static bench on the extracted RC netlist with a
+0 V source in series with every device terminal, and takes every terminal
+current in each settled state that the bench measures. It matches the
+layout's devices to the netlist's with KLayout's netlist comparer, and
+fails if they differ.
+
+.. list-table:: How the check bounds each item
+   :header-rows: 1
+
+   * - Item
+     - Current taken
+   * - via array
+     - what lies on one side of it, when taking it out splits the net;
+       otherwise half the net's summed terminal currents
+   * - metal polygon
+     - half the sum of the currents that enter it through its via arrays,
+       device terminals and pins, against its narrowest width outside the
+       PCells' own shapes. A polygon whose attachments all overlap carries
+       current only upward and has no width limit
+   * - rppd
+     - its terminal current, against its drawn width
+   * - npn13G2
+     - its collector or emitter current, whichever is larger, against the
+       limit per emitter
+
+The VCC and VEE rails and the VBT track run edge to edge, so the check
+takes them out and the frame rates them. A piece that reaches a rail
+through one via array is solved exactly. A piece that reaches it through
+two or more is bounded by the sum of its terminal currents, for every item
+in it. A net with pins on more than one shape, or a contact outside the
+kit's devices, makes the check fail until it learns to bound them.
+
+The rows ``NAME_density`` hold the largest share of its limit of any item
+to at most 1, and the rows ``NAME_via_pairs`` count the differential net
+pairs whose halves have different via arrays. The check writes every item,
+largest share first, to ``density.txt`` in the run folder of each corner.
+
+What the check leaves out, and why it stays on the safe side:
+
+- Contacts and bar contacts lie only inside the kit's PCells. An npn13G2's
+  strips and cuts are rated by its limit per emitter, and an rppd's heads
+  by its width, since the specification gives no limit for bar contacts.
+- The emitter current of an npn13G2 with several emitters is split evenly
+  among their Metal1 stripes, as the device is drawn to share it.
+- The substrate current of every npn13G2 is left out. The check fails if
+  any exceeds 1 uA.
+- A rail's own current can share a parallel path through the ring and two
+  taps. The check does not count that share, so the ring carries no supply
+  current of its own, and each resistor end and collector reaches its rail
+  through a feed of its own.
+- The corners reach 100 C and the limits hold for 11 years at 105 C.
+
+``tests/test_density_check.py`` holds the check to a via, a metal width and
+an rppd width at their limits and just past them, and compares one figure
+with a hand calculation: knit_buf's bench sinks 3 mA from A, so XRLOAD_P
+carries 3 mA and the follower's base current, 3.000 to 3.005 mA.
+
+Wiring resistance
+~~~~~~~~~~~~~~~~~
+
+Every row signs off on Magic's extraction with wiring resistance
+(``parasitics = "rc"``). That extraction gives no resistance to a net that
+joins only npn13G2 terminals, such as a switch's collector and its base
+stage's emitter, or a base stage's collector and its output pin, and it
+starts a net with a resistor at the npn13G2 terminal itself. A klayout-pex
+extraction closes that gap, and the final selector needs it.
+
 Slices
 ------
 
