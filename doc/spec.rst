@@ -368,7 +368,10 @@ fails if they differ.
        limit per emitter
 
 The VCC and VEE rails and the VBT track run edge to edge, so the check
-takes them out and the frame rates them. A piece that reaches a rail
+takes them out and the frame rates them. The second table above gives what
+each of them carries. The slices of a row together may draw no more than
+that from a rail on either side of a feed, and no tool sums a row's supply
+currents yet (``signoff/pending``). A piece that reaches a rail
 through one via array is solved exactly. A piece that reaches it through
 two or more is bounded by the sum of its terminal currents, for every item
 in it. A net with pins on more than one shape, or a contact outside the

@@ -8,10 +8,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "doc" / "spec_density.py"
 LIMITS = ROOT / "layout" / "density.json"
+FRAME = ROOT / "layout" / "frame.json"
 
 
-def run(limits, target):
-    return subprocess.run([sys.executable, str(GENERATOR), str(limits), str(target)], capture_output=True, text=True)
+def run(limits, target, frame=FRAME):
+    return subprocess.run([sys.executable, str(GENERATOR), str(limits), str(frame), str(target)],
+                          capture_output=True, text=True)
 
 
 def test_committed_table_equals_the_generated_one(tmp_path):
@@ -30,6 +32,23 @@ def test_missing_limit_fails(tmp_path):
     result = run(tmp_path / "limits.json", tmp_path / "out.rst")
     assert result.returncode != 0
     assert "rppd_ma_per_um" in result.stderr
+
+
+def test_frame_without_a_rail_fails(tmp_path):
+    print("dropping the VCC rail from the frame")
+    frame = json.loads(FRAME.read_text())
+    del frame["vcc_rail"]
+    (tmp_path / "frame.json").write_text(json.dumps(frame))
+    result = run(LIMITS, tmp_path / "out.rst", frame=tmp_path / "frame.json")
+    assert result.returncode != 0
+    assert "vcc_rail" in result.stderr
+
+
+def test_rail_capacity_is_width_times_the_limit():
+    print("checking the VEE rail's figure: 8 um of TopMetal1 at 15 mA per um")
+    frame = json.loads(FRAME.read_text())
+    width = frame["vee_rail"][1] - frame["vee_rail"][0]
+    assert f"   * - VEE rail\n     - TopMetal1\n     - {width:g}\n     - {15 * width:.4g}" in (ROOT / "doc" / "spec_density.rst").read_text()
 
 
 def test_garbled_limits_fail(tmp_path):

@@ -36,8 +36,8 @@ make check    # runs the tests, then signoff run on signoff/knit.toml and signof
 installs into it the packages of requirements.txt from PyPI. Nothing is
 installed into the system's Python. The kit is read from `PDK_ROOT`, by
 default /opt/pdk, where ihp-sg13g2 must lie. `make views` copies the rebuilt
-LEF into lef/ and regenerates doc/spec_rows.rst and doc/spec_frame.rst, for
-you to commit. `make review` reruns every study behind doc/design_review.rst
+LEF into lef/ and regenerates doc/spec_rows.rst, doc/spec_frame.rst and
+doc/spec_density.rst, for you to commit. `make review` reruns every study behind doc/design_review.rst
 and rewrites its outputs under doc/review, in about 40 CPU minutes. CI
 (`.ci/run`) installs what it needs, runs `make check` from a clean build,
 prints signoff/pending and the wall and CPU minutes of each step.
@@ -59,6 +59,13 @@ logic, the specification rows and the committed views. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is held
 by a row of signoff/pending, and no release is cut while that list holds a
 row.
+
+Every slice signs off on its extracted netlist with wiring resistance. Its
+current-density rows come from the project's own check,
+benches/density_check.py, which reads the slice's layout and the terminal
+currents of an operating-point run at each corner, because neither the kit's
+DRC nor `signoff` checks current density. doc/spec.rst states its method and
+limits.
 
 The plan names klayout-pex for the resistance extraction of SEL_F and the
 macro. It installs here only under Python 3.12, and nothing built so far
@@ -84,7 +91,8 @@ right edge on the same pair, so the next slice's input picks it up. doc/spec.rst
 gives the pair of every other port. Rows stack by mirroring in y, two rows
 sharing one rail edge. You join the rail that the shared edge does not join,
 and feed each row's VBT track. VCC is on TopMetal2 along the top edge and VEE on
-TopMetal1 along the bottom edge, both edge to edge. Drive VBT from the
+TopMetal1 along the bottom edge, both edge to edge. A rail carries what
+doc/spec.rst allows it, so a long row needs feeds along its length. Drive VBT from the
 tail-current bias, or in simulation from the replica of benches/fixtures.sp.
 knit_ef's outputs are Metal4 pins inside the slice, and you tap them from
 above.
