@@ -34,6 +34,10 @@ SUBSTRATE_MA = 1e-3
 # a net's terminal currents must add up to within this, in mA
 BALANCE_MA = 1e-3
 
+# how far apart the via arrays and terminals of a pad may reach, in um,
+# for its current to count as passing straight up
+STACK_REACH = 0.3
+
 
 class CheckError(Exception):
     """An input that the check cannot judge."""
@@ -51,6 +55,8 @@ class Limits:
     cuts: dict
     rppd_ma_per_um: float
     npn_ma_per_emitter: float
+    allowance: float
+    rated_c: float
 
     def capacity(self, metal, width):
         """Current in mA that a wire of this width in um may carry."""
@@ -66,7 +72,8 @@ def read_limits(path=LIMIT_FILE):
         metals = {name: {key: float(data["metals"][name][key]) for key in ("narrow_width", "narrow_ma", "ma_per_um")}
                   for name in METALS}
         cuts = {name: float(data["cuts"][name]) for name in ["Cont"] + CUTS}
-        return Limits(metals, cuts, float(data["rppd_ma_per_um"]), float(data["npn13G2_ma_per_emitter"]))
+        return Limits(metals, cuts, float(data["rppd_ma_per_um"]), float(data["npn13G2_ma_per_emitter"]),
+                      1.0 + float(data["allowance_pct"]) / 100.0, float(data["rated_c"]))
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CheckError(f"{path}: cannot read the limits ({error!r})")
 
@@ -240,12 +247,17 @@ def operating_points(cell, deck_path, header, netlist, folder):
     (folder / "density_cell.spice").write_text(subcircuit)
     instance = cell_instance(body, cell)
 
-    # one average per terminal and window
+    # one average per terminal and window, and each npn13G2's rise above
+    # the die from its thermal node
     measures = []
+    bipolars = [device.name.lower() for device in devices if device.model == "npn13g2"]
     for index, (start, stop) in enumerate(windows):
         for meter in meters:
             measures.append(f"meas tran c_{meter}_{index} avg i(v.{instance}.{meter}) from={start} to={stop}")
             measures.append(f"echo \"current {meter} {index} $&c_{meter}_{index}\"")
+        for name in bipolars:
+            measures.append(f"meas tran t_{name}_{index} avg v({instance}.{name}.t) from={start} to={stop}")
+            measures.append(f"echo \"rise {name} {index} $&t_{name}_{index}\"")
     text = "\n".join([f"* {cell} terminal currents",
                       f".include {header}",
                       f".include {folder / 'density_cells.spice'}",
@@ -261,7 +273,7 @@ def operating_points(cell, deck_path, header, netlist, folder):
     (folder / "density.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CheckError(f"ngspice failed ({result.returncode}); see {folder / 'density.log'}")
-    return read_currents(result.stdout, meters, len(windows)), devices
+    return read_currents(result.stdout, meters, len(windows)), read_rises(result.stdout, bipolars, len(windows)), devices
 
 
 def read_currents(output, meters, count):
@@ -288,14 +300,43 @@ def read_currents(output, meters, count):
     return states
 
 
+def read_rises(output, names, count):
+    """The largest rise above the die of each npn13G2 over all windows, in K."""
+    rises = {}
+    seen = set()
+    for line in output.splitlines():
+        if not line.startswith("rise "):
+            continue
+        words = line.split()
+        try:
+            if len(words) != 4 or words[1] not in names:
+                raise ValueError
+            value = float(words[3])
+            index = int(words[2])
+        except ValueError:
+            raise CheckError(f"garbled rise line {line!r}")
+        if not math.isfinite(value) or not 0 <= index < count:
+            raise CheckError(f"garbled rise line {line!r}")
+        seen.add((words[1], index))
+        rises[words[1]] = max(rises.get(words[1], -math.inf), value)
+    missing = sorted({(name, index) for name in names for index in range(count)} - seen)
+    if missing:
+        raise CheckError(f"state {missing[0][1]}: no rise for {missing[0][0]}")
+    return rises
+
+
+def with_allowance(states, limits):
+    """Every current raised by the tails' allowed error."""
+    return [{key: value * limits.allowance for key, value in state.items()} for state in states]
+
+
 # Layout
 
 @dataclass
 class Placed:
-    """One kit PCell in the layout, its own metal and its terminals."""
+    """One kit PCell in the layout and its terminal metal."""
     kind: str
     name: str
-    own: dict = field(default_factory=dict)
     terminals: dict = field(default_factory=dict)
     emitters: int = 0
 
@@ -303,7 +344,6 @@ class Placed:
 @dataclass
 class Layout:
     polygons: dict
-    own: dict
     cuts: dict
     devices: list
     pins: list
@@ -334,19 +374,12 @@ def read_layout(path, cell_name):
 
     # kit PCells placed in the top cell
     devices = []
-    own = {metal: db.Region() for metal in METALS}
     contact_layer = layer_of(layout, "Cont")
     device_contacts = db.Region()
     for instance in top.each_inst():
         for member in instance.each_cplx_trans() if instance.is_regular_array() else [instance.cplx_trans]:
-            placed = read_device(layout, instance.cell, member)
-            devices.append(placed)
+            devices.append(read_device(layout, instance.cell, member))
             device_contacts += db.Region(instance.cell.begin_shapes_rec(contact_layer)).transformed(member)
-
-            # ptap1 metal is ring wiring, judged like any other
-            if placed.kind != "ptap1":
-                for metal, region in placed.own.items():
-                    own[metal] += region
 
     # contacts that no PCell owns
     all_contacts = db.Region(top.begin_shapes_rec(contact_layer))
@@ -363,17 +396,15 @@ def read_layout(path, cell_name):
             inside = [p for p in shapes.each() if p.inside(point)]
             if inside:
                 pins.append((text.text.string, metal, inside[0]))
-    return Layout(polygons, {metal: region.merged() for metal, region in own.items()}, cuts, devices, pins, loose.count())
+    return Layout(polygons, cuts, devices, pins, loose.count())
 
 
 def read_device(layout, cell, transformation):
-    """A kit PCell: its own metal, and its terminal metal by terminal."""
+    """A kit PCell and its terminal metal by terminal."""
     kind = cell.name.split("$")[0]
     if kind not in DEVICE_CELLS:
         raise CheckError(f"cell {cell.name} is no kit device that the check knows")
     placed = Placed(kind, f"{cell.name}@{transformation.disp}")
-    for metal in ("Metal1", "Metal2"):
-        placed.own[metal] = db.Region(cell.begin_shapes_rec(layer_of(layout, metal))).transformed(transformation)
     strips = list(db.Region(cell.begin_shapes_rec(layer_of(layout, "Metal1"))).merged().each())
     dbu = layout.dbu
 
@@ -615,12 +646,14 @@ def narrowest(region, dbu):
     return min(pair.distance() for pair in pairs) * dbu
 
 
-def stacked(footprints):
-    """True when the footprints share an area: current only passes up."""
-    common = footprints[0]
-    for box in footprints[1:]:
-        common = common & box
-    return not common.empty() and common.area() > 0
+def stacked(footprints, reach):
+    """True when every footprint lies within every other one grown by
+    reach, so that current passes up with no run along the metal."""
+    for first in footprints:
+        for second in footprints:
+            if not second.enlarged(reach, reach).contains(first.p1) or not second.enlarged(reach, reach).contains(first.p2):
+                return False
+    return True
 
 
 def where(metal, box, dbu):
@@ -760,16 +793,15 @@ def judge(layout, graph, devices, states, indices, limits, dbu):
     node_current, array_current = flows(graph, rails, indices, states)
     items = []
 
-    # metal outside the PCells' own shapes
+    # metal polygons, the PCells' own strips included
     for node, current in sorted(node_current.items()):
         metal, polygon = graph.nodes[node]
-        region = db.Region(polygon) - layout.own[metal]
-        if region.is_empty() or current <= 0.0:
+        if current <= 0.0:
             continue
         footprints = [box for _, _, box in graph.attachments[node]]
-        if footprints and stacked(footprints):
+        if footprints and stacked(footprints, round(STACK_REACH / dbu)):
             continue
-        width = narrowest(region, dbu)
+        width = narrowest(db.Region(polygon), dbu)
         items.append(Item("metal", where(metal, polygon.bbox(), dbu) + f", {width:.2f} um wide", current,
                           limits.capacity(metal, width)))
 
@@ -839,6 +871,10 @@ def main(arguments):
         fail(f"{missing} is not set; signoff runs this check")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        fail("SIGNOFF_TEMP is not set or not a number")
+    try:
         limits = read_limits()
 
         # layout and its graph
@@ -850,7 +886,8 @@ def main(arguments):
         graph = build_graph(layout)
 
         # currents in every static state
-        states, devices = operating_points(cell, ROOT / deck, header, netlist, folder)
+        states, rises, devices = operating_points(cell, ROOT / deck, header, netlist, folder)
+        states = with_allowance(states, limits)
         pairs, net_of, net_pairs = match_devices(cell, layout, graph, devices)
         indices = terminal_indices(layout, graph, devices, pairs, net_of, net_pairs)
         items = judge(layout, graph, devices, states, indices, limits, 0.001)
@@ -870,6 +907,15 @@ def main(arguments):
     for name, value in summary(items).items():
         print(f"{name} = {value:.4f}")
     print(f"unequal_pairs = {len(unequal)}")
+
+    # the hottest junction against the limits' own temperature
+    if not rises:
+        print("density_check: no npn13G2, so no junction figure")
+        return
+    hottest = max(rises, key=rises.get)
+    print(f"density_check: hottest npn13G2 {hottest}, {rises[hottest]:.1f} K above the die at {temperature:g} C; "
+          f"the limits hold at {limits.rated_c:g} C")
+    print(f"hottest_junction_c = {temperature + rises[hottest]:.2f}")
 
 
 if __name__ == "__main__":

@@ -344,9 +344,10 @@ KLayout, merges each metal into polygons, groups the cuts that join the
 same two polygons into one via array, and finds each kit device by its
 PCell. It runs the cell's static bench on the extracted RC netlist with a
 0 V source in series with every device terminal, and takes every terminal
-current in each settled state that the bench measures. It matches the
-layout's devices to the netlist's with KLayout's netlist comparer, and
-fails if they differ.
+current in each settled state that the bench measures. The tail rows allow
+a tail 10 % off its design value, so the check raises every current by
+that allowance before it judges it. It matches the layout's devices to the
+netlist's with KLayout's netlist comparer, and fails if they differ.
 
 .. list-table:: How the check bounds each item
    :header-rows: 1
@@ -358,9 +359,10 @@ fails if they differ.
        otherwise half the net's summed terminal currents
    * - metal polygon
      - half the sum of the currents that enter it through its via arrays,
-       device terminals and pins, against its narrowest width outside the
-       PCells' own shapes. A polygon whose attachments all overlap carries
-       current only upward and has no width limit
+       device terminals and pins, against its narrowest width, the PCell's
+       own strips included. A pad whose via arrays and terminals each lie
+       within every other one grown by 0.3 um passes current straight up
+       and has no width limit
    * - rppd
      - its terminal current, against its drawn width
    * - npn13G2
@@ -385,8 +387,9 @@ largest share first, to ``density.txt`` in the run folder of each corner.
 What the check leaves out, and why it stays on the safe side:
 
 - Contacts and bar contacts lie only inside the kit's PCells. An npn13G2's
-  strips and cuts are rated by its limit per emitter, and an rppd's heads
-  by its width, since the specification gives no limit for bar contacts.
+  contacts are rated by its limit per emitter, and an rppd's by its width,
+  since the specification gives no limit for bar contacts. The PCells'
+  own metal and Via1 cuts are judged like any other.
 - The emitter current of an npn13G2 with several emitters is split evenly
   among their Metal1 stripes, as the device is drawn to share it.
 - The substrate current of every npn13G2 is left out. The check fails if
@@ -395,7 +398,10 @@ What the check leaves out, and why it stays on the safe side:
   taps. The check does not count that share, so the ring carries no supply
   current of its own, and each resistor end and collector reaches its rail
   through a feed of its own.
-- The corners reach 100 C and the limits hold for 11 years at 105 C.
+- The limits hold for 11 years at 105 C. The check reads each npn13G2's
+  rise above the die from its thermal node, and the rows ``NAME_junction``
+  hold the hottest junction to 105 C, because the wiring on a device runs
+  at its temperature.
 
 ``tests/test_density_check.py`` holds the check to a via, a metal width and
 an rppd width at their limits and just past them, and compares one figure

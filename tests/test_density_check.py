@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -104,6 +105,27 @@ def test_metal_limits_at_their_edges():
     assert LIMITS.rppd_ma_per_um == pytest.approx(1.2)
 
 
+def test_allowance_is_the_tail_rows_limit():
+    print("checking the allowance against the tail rows of knit.limits.toml")
+    limits = tomllib.loads((ROOT / "signoff" / "knit.limits.toml").read_text())
+    tails = {row["max"] for row in limits["spec"] if row["name"].endswith("_tail")}
+    assert tails == {10}
+    assert LIMITS.allowance == pytest.approx(1.0 + max(tails) / 100.0)
+    raised = check.with_allowance([{("X0", 0): 2.0}, {("X0", 0): -1.0}], LIMITS)
+    assert raised == [{("X0", 0): pytest.approx(2.2)}, {("X0", 0): pytest.approx(-1.1)}]
+
+
+def test_rises_missing_or_garbled_fail():
+    print("checking the thermal-node lines")
+    good = "rise xqtail 0 12.5\nrise xqtail 1 13.0\n"
+    assert check.read_rises(good, ["xqtail"], 2) == {"xqtail": pytest.approx(13.0)}
+    assert check.read_rises("rise xqtail 1 13.0\nrise xqtail 0 12.5\n", ["xqtail"], 2) == {"xqtail": pytest.approx(13.0)}
+    with pytest.raises(check.CheckError, match="no rise"):
+        check.read_rises("rise xqtail 0 12.5\n", ["xqtail"], 2)
+    with pytest.raises(check.CheckError, match="garbled"):
+        check.read_rises("rise xqtail 0 hot\nrise xqtail 1 13.0\n", ["xqtail"], 2)
+
+
 def test_limits_missing_or_garbled_fail(tmp_path):
     print("checking that a missing or garbled limit file fails")
     with pytest.raises(check.CheckError):
@@ -167,10 +189,30 @@ def test_largest_share_wins_in_either_order():
         assert figures["metal_share"] == 0.0
 
 
-def test_pure_stack_pad_is_not_width_checked(tmp_path):
-    print("checking that the Metal2 landing under a pin is a pure stack")
-    items = judge_toy(tmp_path, [0.3], wire=1.0)
-    assert not [entry for entry in items if entry.kind == "metal" and entry.where.startswith("Metal2")]
+def test_stacked_pad_needs_nested_footprints():
+    print("checking which pads count as a straight stack")
+    reach = 300
+    collector = db.Box(0, 0, 3700, 440)
+    row = db.Box(115, 125, 3585, 315)
+    assert check.stacked([collector, row], reach)
+    assert check.stacked([row, collector], reach)
+
+    # a row under half the strip leaves a run along it
+    half = db.Box(115, 125, 1700, 315)
+    assert not check.stacked([collector, half], reach)
+
+    # arrays along the two arms of an L share only a corner
+    across = db.Box(0, 0, 3000, 300)
+    down = db.Box(0, 0, 300, 3000)
+    assert not check.stacked([across, down], reach)
+    assert not check.stacked([down, across], reach)
+
+
+def test_end_joint_to_a_narrow_strip_is_judged_on_the_strip(tmp_path):
+    print("checking that a 0.3 um wire joining a pad is judged at 0.3 um")
+    wire = item(judge_toy(tmp_path, [0.5], wire=0.3, top_cuts=2, bottom_cuts=2), "metal", "Metal1 (0.00, 5.00")
+    assert wire.capacity == pytest.approx(0.36)
+    assert wire.share > 1.0
 
 
 # Inputs that the check cannot judge
@@ -238,7 +280,8 @@ def test_ammeters_keep_the_device_and_its_nodes():
 
 def test_line_load_current_matches_the_line_sink():
     """knit_buf's bench sinks 3 mA from A, and XRLOAD_P feeds that and the
-    follower's base current, under 5 uA at a current gain of 300 or more."""
+    follower's base current, under 5 uA at a current gain of 300 or more.
+    The check reports it with the tails' 10 % allowance."""
     report = ROOT / "build" / "signoff" / "knit.sim.buf_density" / "spec" / "buf_density" / "tt" / "density.txt"
     report.unlink(missing_ok=True)
 
@@ -251,5 +294,5 @@ def test_line_load_current_matches_the_line_sink():
     lines = [line for line in report.read_text().splitlines() if "rppd" in line and line.rstrip().endswith("vcc to a")]
     assert len(lines) == 1, lines
     current = float(lines[0].split()[1])
-    print(f"XRLOAD_P carries {current:.3f} mA, the hand calculation 3.000 to 3.005 mA")
-    assert 2.9995 <= current <= 3.0055
+    print(f"XRLOAD_P carries {current:.3f} mA, the hand calculation 1.1 x (3.000 to 3.005) mA")
+    assert 1.1 * 2.9995 <= current <= 1.1 * 3.0055
