@@ -258,6 +258,10 @@ def operating_points(cell, deck_path, header, netlist, folder):
         for name in bipolars:
             measures.append(f"meas tran t_{name}_{index} avg v({instance}.{name}.t) from={start} to={stop}")
             measures.append(f"echo \"rise {name} {index} $&t_{name}_{index}\"")
+            for terminal in range(3):
+                node = f"{instance}.vam_{name}_{terminal}_node"
+                measures.append(f"meas tran v_{name}_{terminal}_{index} avg v({node}) from={start} to={stop}")
+                measures.append(f"echo \"voltage {name} {terminal} {index} $&v_{name}_{terminal}_{index}\"")
     text = "\n".join([f"* {cell} terminal currents",
                       f".include {header}",
                       f".include {folder / 'density_cells.spice'}",
@@ -273,7 +277,10 @@ def operating_points(cell, deck_path, header, netlist, folder):
     (folder / "density.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CheckError(f"ngspice failed ({result.returncode}); see {folder / 'density.log'}")
-    return read_currents(result.stdout, meters, len(windows)), read_rises(result.stdout, bipolars, len(windows)), devices
+    currents = read_currents(result.stdout, meters, len(windows))
+    rises = read_rises(result.stdout, bipolars, len(windows))
+    (folder / "thermal.txt").write_text(thermal_report(result.stdout, devices, currents))
+    return currents, rises, devices
 
 
 def read_currents(output, meters, count):
@@ -323,6 +330,33 @@ def read_rises(output, names, count):
     if missing:
         raise CheckError(f"state {missing[0][1]}: no rise for {missing[0][0]}")
     return rises
+
+
+def thermal_report(output, devices, states):
+    """Each npn13G2's power and rise in each state, for a hand check."""
+    values = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0] == "voltage":
+            values[(words[1], int(words[2]), int(words[3]))] = float(words[4])
+        elif len(words) == 4 and words[0] == "rise":
+            values[(words[1], "rise", int(words[2]))] = float(words[3])
+    lines = ["device nx state ic_ma ib_ma vce_v vbe_v power_mw rise_k"]
+    for device in devices:
+        if device.model != "npn13g2":
+            continue
+        name = device.name.lower()
+        for index, state in enumerate(states):
+            try:
+                collector, base, emitter = (values[(name, terminal, index)] for terminal in range(3))
+                rise = values[(name, "rise", index)]
+            except KeyError:
+                raise CheckError(f"no voltage or rise of {device.name} in state {index}")
+            ic, ib = state[(device.name, 0)], state[(device.name, 1)]
+            power = ic * (collector - emitter) + ib * (base - emitter)
+            lines.append(f"{name} {device.parameters.get('nx', '1')} {index} {ic:.4f} {ib:.5f} "
+                         f"{collector - emitter:.4f} {base - emitter:.4f} {power:.4f} {rise:.3f}")
+    return "\n".join(lines) + "\n"
 
 
 def with_allowance(states, limits):

@@ -296,3 +296,35 @@ def test_line_load_current_matches_the_line_sink():
     current = float(lines[0].split()[1])
     print(f"XRLOAD_P carries {current:.3f} mA, the hand calculation 1.1 x (3.000 to 3.005) mA")
     assert 1.1 * 2.9995 <= current <= 1.1 * 3.0055
+
+
+def test_junction_rise_matches_power_times_thermal_resistance():
+    """The kit's npn13G2 has rth = 3260 (4 / Nx)^0.9 K/W; the tail's rise
+    read from its thermal node must equal its power times that."""
+    report = ROOT / "build" / "signoff" / "knit.sim.buf_density" / "spec" / "buf_density" / "tt" / "thermal.txt"
+    if not report.is_file():
+        subprocess.run(["signoff", "sim", "signoff/knit.toml", "buf_density", "--corner", "tt"], cwd=ROOT,
+                       capture_output=True, text=True)
+    rows = [line.split() for line in report.read_text().splitlines()[1:]]
+    tail = [row for row in rows if row[0] == "xqtail" and row[2] == "0"]
+    assert len(tail) == 1, rows
+    nx, power, rise = int(tail[0][1]), float(tail[0][7]), float(tail[0][8])
+    expected = 3260.0 * (4.0 / nx) ** 0.9 * power / 1000.0
+    print(f"XQTAIL: {power:.3f} mW, rise {rise:.2f} K, hand calculation {expected:.2f} K")
+    assert rise == pytest.approx(expected, rel=0.05)
+
+
+def test_one_more_cut_on_one_half_is_found_in_either_order():
+    print("checking the via arrays of pair halves")
+    box = db.Box(0, 0, 190, 190)
+
+    def pairs(p_cuts, n_cuts):
+        arrays = [("Via1", 0, 1, p_cuts, box), ("Via1", 2, 3, n_cuts, box), ("Via2", 4, 5, 2, box), ("Via2", 6, 7, 2, box)]
+        graph = check.Graph([], arrays, {}, [], [])
+        net_of = {0: 10, 1: 10, 2: 11, 3: 11, 4: 12, 5: 12, 6: 13, 7: 13}
+        net_pairs = {10: "cascode_p", 11: "cascode_n", 12: "a", 13: "a_n"}
+        return check.unequal_pairs(graph, net_of, net_pairs)
+
+    assert pairs(4, 4) == []
+    assert pairs(4, 5) == [("cascode_p", "cascode_n")]
+    assert pairs(5, 4) == [("cascode_p", "cascode_n")]
