@@ -404,9 +404,12 @@ What the check leaves out, and why it stays on the safe side:
   at its temperature.
 
 ``tests/test_density_check.py`` holds the check to a via, a metal width and
-an rppd width at their limits and just past them, and compares one figure
-with a hand calculation: knit_buf's bench sinks 3 mA from A, so XRLOAD_P
-carries 3 mA and the follower's base current, 3.000 to 3.005 mA.
+an rppd width at their limits and just past them, and compares two figures
+with a hand calculation at tt. knit_buf's bench sinks 3 mA from A, so
+XRLOAD_P carries 3 mA and the follower's base current, 3.000 to 3.005 mA
+before the allowance. XQTAIL's rise equals its power times the kit's
+thermal resistance, 3260 (4 / Nx)^0.9 K/W, within 5 %; the check writes
+each npn13G2's power and rise to ``thermal.txt`` beside ``density.txt``.
 
 Wiring resistance
 ~~~~~~~~~~~~~~~~~
