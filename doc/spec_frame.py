@@ -23,6 +23,14 @@ def span(values):
     return f"y {number(values[0])} to {number(values[1])}"
 
 
+def rppd_size(value):
+    """Write an rppd's {"w", "l"} in words."""
+    sizes = isinstance(value, dict) and sorted(value) == ["l", "w"]
+    if not sizes or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in value.values()):
+        fail(f"{value!r} is no rppd size with w and l")
+    return f"rppd {number(value['w'])} wide and {number(value['l'])} long"
+
+
 def frame_rows(frame):
     """Rows that state each number of frame.json in words."""
     # say what each key is, so that a new key cannot go unstated
@@ -36,6 +44,8 @@ def frame_rows(frame):
         "track_width": lambda v: ("signal tracks", f"{len(frame['tracks'])} Metal2 pairs, {number(v)} wide, P above N"),
         "tracks": lambda v: [(f"track pair {k}", f"P at y {number(p)}, N at y {number(n)}") for k, (p, n) in enumerate(v)],
         "pin_length": lambda v: ("line pins", f"{number(v)} long at the edge"),
+        "line_current": lambda v: ("line current", f"{number(v)} mA DC, which the tracks, RL and their via arrays carry"),
+        "line_load": lambda v: ("line load RL", f"{rppd_size(v)}, from each side of a line input to VCC"),
         "ring": lambda v: ("ring", f"ptap1, {number(v)} wide, centred on the outline, one PCell per column along the rail edges"),
         "tail_row": lambda v: ("tail row", f"npn13G2 origins at y {number(v)}, so that the base strips lie under VBT"),
         "row_pitch": lambda v: ("device rows", f"{number(v)} apart when two rows share a leg of the npn13G2 substrate rings"),

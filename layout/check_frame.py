@@ -9,8 +9,11 @@ FRAME = Path(__file__).with_name("frame.json")
 PORTS = Path(__file__).with_name("ports.json")
 TOLERANCE = 0.0005
 
-# Metal2 spacing, kept from a free track
+# Metal2 spacing kept from a track: M2.b, and M2.e beside a track wider than
+# 0.39 um
 SPACE = 0.21
+WIDE_SPACE = 0.24
+WIDE = 0.39
 
 
 def rectangles(block, owner):
@@ -59,6 +62,11 @@ def covers(rects, layer, x1, y1, x2, y2):
                and r[3] >= x2 - TOLERANCE and r[4] >= y2 - TOLERANCE for r in rects)
 
 
+def track_space(frame):
+    """Return the Metal2 spacing that a track of the frame needs."""
+    return WIDE_SPACE if frame["track_width"] > WIDE else SPACE
+
+
 def line_pins(plan):
     """Return {pin: (edges, pair, side)} of a slice's line ports, and {pin: x or None} of its column pins."""
     lines = {}
@@ -98,13 +106,14 @@ def faults(text, frame, plan):
     # track pairs that no line port uses stay free of Metal2
     lines, column_ports = line_pins(plan)
     half = frame["track_width"] / 2
+    space = track_space(frame)
     used = {pair for _, pair, _ in lines.values()}
     metal2 = [r for rects in pins.values() for r in rects if r[0] == "Metal2"]
     metal2 += [r for r in obstructions(text) if r[0] == "Metal2"]
     for pair, (p_y, n_y) in enumerate(frame["tracks"]):
         if pair in used:
             continue
-        low, high = min(p_y, n_y) - half - SPACE, max(p_y, n_y) + half + SPACE
+        low, high = min(p_y, n_y) - half - space, max(p_y, n_y) + half + space
         if any(r[2] < high and r[4] > low for r in metal2):
             found.append(f"{name}: Metal2 on free track pair {pair}")
 
@@ -125,11 +134,11 @@ def faults(text, frame, plan):
     for pair, (p_y, n_y) in enumerate(frame["tracks"]):
         if pair not in used:
             continue
-        low, high = min(p_y, n_y) - half - SPACE, max(p_y, n_y) + half + SPACE
+        low, high = min(p_y, n_y) - half - space, max(p_y, n_y) + half + space
         for edge in ("left", "right"):
             if any(p == pair and edge in edges for edges, p, _ in lines.values()):
                 continue
-            x1, x2 = (0.0, frame["pin_length"] + SPACE) if edge == "left" else (width - frame["pin_length"] - SPACE, width)
+            x1, x2 = (0.0, frame["pin_length"] + space) if edge == "left" else (width - frame["pin_length"] - space, width)
             if any(r[1] < x2 and r[3] > x1 and r[2] < high and r[4] > low for r in metal2):
                 found.append(f"{name}: Metal2 of pair {pair} reaches the {edge} edge, where the slice has no pin on it")
 

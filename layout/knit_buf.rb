@@ -43,7 +43,7 @@ common_x = diode.left_edge - 1.1
 
 # Input lines A and A_N on track pair 0
 
-a_y, an_y = s.line_input("A", follow_p, follow_n)
+a_y, an_y = s.line_input("A", follow_p, follow_n, x: [3.35, 21.5])
 
 # Followers FOLLOW_P and FOLLOW_N
 
@@ -107,14 +107,8 @@ s.wire("Metal2", m2, [under_x - 0.2, upper], [base_p.emitter.right, upper])
 
 # Outputs Y and Y_N on track pair 0
 
-y_x = base_p.x + Knit::NPN_PITCH / 2.0
-yn_x = base_n.x + Knit::NPN_PITCH / 2.0
-y_y = s.line_port("Y", y_x - 0.2)
-yn_y = s.line_port("Y_N", yn_x - 0.2)
-s.wire("Metal1", lane, [y_x, base_p.collector.top], [y_x, y_y])
-s.stack(y_x, y_y, "Metal1", "Metal2")
-s.wire("Metal1", lane, [yn_x, base_n.collector.top], [yn_x, yn_y])
-s.stack(yn_x, yn_y, "Metal1", "Metal2")
+y_y = s.line_output("Y", base_p)
+yn_y = s.line_output("Y_N", base_n)
 
 # Base-stage bias BIAS
 

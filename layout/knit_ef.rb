@@ -51,7 +51,7 @@ tail_res1_n = s.rppd("XRTAIL1_N", 1.0, 1.0, 39.8, 1.6)
 
 # Input lines A and A_N on track pair 0
 
-a_y, an_y = s.line_input("A", follow1_p, follow1_n)
+a_y, an_y = s.line_input("A", follow1_p, follow1_n, x: [3.35, 11.35])
 
 # First followers FOLLOW1_P and FOLLOW1_N
 
@@ -93,7 +93,7 @@ s.stack(out_n, upper, "Metal1", "Metal2")
 s.wire("Metal1", lane, [out_n, upper], [out_n, shift2_n.collector.bottom])
 
 # Metal4 pins above the tracks, off every line track
-pin_y = 36.3
+pin_y = Knit::TRACKS[0][0] + Knit::TRACK_WIDTH / 2.0 + 0.8
 [["Y", out_p], ["Y_N", out_n]].each do |name, x|
   s.stack(x, pin_y, "Metal1", "Metal4")
   s.column_pin(name, pin_y)

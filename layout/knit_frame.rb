@@ -43,6 +43,14 @@ module Knit
   TRACKS = FRAME["tracks"]
   PIN_LENGTH = FRAME["pin_length"]
 
+  # a line carries its driver's whole tail as DC, in mA, from VCC through
+  # the load RL at the input and along the tracks into the driver
+  LINE_CURRENT = FRAME["line_current"]
+
+  # RL, an rppd from each side of a line input to VCC, in um
+  LOAD_WIDTH = FRAME["line_load"]["w"]
+  LOAD_LENGTH = FRAME["line_load"]["l"]
+
   # GDS layers, by the kit's names, from the kit's layer properties
   LAYER_FILE = File.join(ENV.fetch("KLAYOUT_PATH") { raise "KLAYOUT_PATH is not set" }, "tech", "sg13g2.lyp")
   KIT_LAYERS = File.read(LAYER_FILE).scan(%r{<name>([^<]+)</name>\s*<source>(\d+)/(\d+)</source>}).to_h do |name, number, datatype|
@@ -80,6 +88,9 @@ module Knit
   MIN_WIDTH = { "Metal1" => 0.16, "Metal2" => 0.2, "Metal3" => 0.2, "Metal4" => 0.2,
                 "Metal5" => 0.2, "TopMetal1" => 1.64, "TopMetal2" => 2.0 }
 
+  # Metal2 to Metal5 space beside a line wider than 0.39 um (Mn.e)
+  WIDE_SPACE = { "Metal2" => 0.24, "Metal3" => 0.24, "Metal4" => 0.24, "Metal5" => 0.24 }
+
   # DC current limits of the process specification, in mA, shared with the
   # current-density check benches/density_check.py
   DENSITY = JSON.parse(File.read(File.join(__dir__, "density.json")))
@@ -104,6 +115,10 @@ module Knit
     per_cut = DENSITY["cuts"].fetch(cut) { raise "density.json has no cut #{cut}" }
     [1, (current / per_cut - 1e-9).ceil].max
   end
+
+  # the tracks and RL carry the line current
+  raise "frame.json: #{TRACK_WIDTH} um tracks carry #{capacity('Metal2', TRACK_WIDTH)} mA, not the line's #{LINE_CURRENT} mA" unless capacity("Metal2", TRACK_WIDTH) >= LINE_CURRENT
+  raise "frame.json: RL #{LOAD_WIDTH} um wide carries #{DENSITY['rppd_ma_per_um'] * LOAD_WIDTH} mA, not the line's #{LINE_CURRENT} mA" unless DENSITY["rppd_ma_per_um"] * LOAD_WIDTH >= LINE_CURRENT
 
   # columns and rows of an array of n cuts, as square as it goes
   def self.array_for(cuts)
@@ -375,6 +390,15 @@ module Knit
       end
     end
 
+    # half the pad under the first cut array of a feed from `from`
+    def feed_reach(from, current)
+      cut = CUTS[METALS.index(from)]
+      columns, rows = Knit.array_for(Knit.cuts_for(cut, current))
+      pitch = CUT_SIZE[cut] + CUT_SPACE[cut]
+      span = CUT_SIZE[cut] + pitch * ([columns, rows].max - 1)
+      [span + 2 * CUT_ENCLOSURE[cut][0], MIN_WIDTH[from], 0.4].max / 2.0
+    end
+
     # a Manhattan wire as wide as the current needs
     def conductor(metal, current, *points)
       wire(metal, Knit.width_for(metal, current), *points)
@@ -433,29 +457,69 @@ module Knit
       y
     end
 
-    # a line input: its load pair RL from the line up to one VCC tap, the
-    # two tracks from the left edge, and lanes down from the loads and the
-    # follower bases onto the tracks; the loads stand at x and x + 3
-    def line_input(name, follower_p, follower_n, loads: %w[XRLOAD_P XRLOAD_N], x: 2.0, lane: 0.4)
+    # a line input: its load pair RL from the line to VCC, the two tracks
+    # from the left edge, and a lane down from each follower base onto its
+    # track.  The loads stand on the centre lines x[0] for P and x[1] for N,
+    # the N load right of the P track's end.  A load's VCC end has a feed of
+    # its own into the rail, and its line end a feed up to Metal2 and a
+    # conductor down onto the track, all sized for the line current.
+    def line_input(name, follower_p, follower_n, x:, loads: %w[XRLOAD_P XRLOAD_N], lane: 0.4)
       _, entry, = port_plan(name)
-      load_p = rppd(loads[0], 2.0, 0.5, x, 44.0)
-      load_n = rppd(loads[1], 2.0, 0.5, x + 3.0, 44.0)
-      p_y = line_port(entry["p"], follower_p.x + 0.2)
-      n_y = line_port(entry["n"], follower_n.x + 0.2)
+      half = Knit.width_for("Metal2", LINE_CURRENT) / 2.0
+      raise "#{@name}: #{name} takes two load centre lines, P and N" unless x.size == 2
 
-      # load resistors and follower bases down to the lines
-      [[load_p.x + 1.0, load_p.bottom.top, p_y], [load_n.x + 1.0, load_n.bottom.top, n_y],
-       [follower_p.x, follower_p.base.top, p_y], [follower_n.x, follower_n.base.top, n_y]].each do |lane_x, top, y|
-        wire("Metal1", lane, [lane_x, top], [lane_x, y])
-        stack(lane_x, y, "Metal1", "Metal2")
+      # load bodies under the VCC rail
+      body_y = 44.0
+      load_p = rppd(loads[0], LOAD_WIDTH, LOAD_LENGTH, x[0] - LOAD_WIDTH / 2.0, body_y)
+      load_n = rppd(loads[1], LOAD_WIDTH, LOAD_LENGTH, x[1] - LOAD_WIDTH / 2.0, body_y)
+
+      # tracks from the left edge past the follower lanes and the loads
+      p_end = [follower_p.x + 0.2, x[0] + half].max
+      p_y = line_port(entry["p"], p_end)
+      n_y = line_port(entry["n"], [follower_n.x + 0.2, x[1] + half].max)
+      raise "#{@name}: the N load of #{name} at x #{x[1]} comes down on the P track, which ends at x #{p_end}" if x[1] - half < p_end + WIDE_SPACE["Metal2"]
+
+      # follower bases down onto the tracks, each on a small stack of its own
+      [[follower_p, p_y], [follower_n, n_y]].each do |follower, y|
+        wire("Metal1", lane, [follower.x, follower.base.top], [follower.x, y])
+        stack(follower.x, y, "Metal1", "Metal2")
       end
 
-      # load resistors up to one VCC tap
-      bar = 47.6
-      wire("Metal1", 0.7, [load_p.x, bar], [load_n.x + 2.0, bar])
-      [load_p, load_n].each { |load| wire("Metal1", lane, [load.x + 1.0, load.top.bottom], [load.x + 1.0, bar]) }
-      vcc_tap(x + 2.5, bar, current: 3.0)
+      # each load's line end up to Metal2 and down onto its track, its VCC
+      # end up to the rail; each feed's pads start at the head's inner edge
+      reach = feed_reach("Metal1", LINE_CURRENT)
+      [[load_p, x[0], p_y], [load_n, x[1], n_y]].each do |load, centre, y|
+        line_end = load.bottom.top - reach
+        feed(centre, line_end, "Metal1", "Metal2", LINE_CURRENT)
+        conductor("Metal2", LINE_CURRENT, [centre, load.bottom.top], [centre, y])
+        vcc_tap(centre, load.top.bottom + reach, current: LINE_CURRENT)
+      end
       [p_y, n_y]
+    end
+
+    # a line output: the collector strip of the device that drives the line
+    # up to Metal3 on one row of cuts, Metal3 as wide as the row down to the
+    # plan's track, and a feed onto the track, each via array sized for the
+    # line current, so that the two sides of a pair get the same arrays
+    def line_output(name, device)
+      x = device.x + device.right / 2.0
+      strip = device.collector
+      strip_y = strip.center.y
+      cuts = CUTS[0, 2].map { |cut| Knit.cuts_for(cut, LINE_CURRENT) }.max
+      span = CUT_SIZE["Via1"] + (CUT_SIZE["Via1"] + CUT_SPACE["Via1"]) * (cuts - 1)
+      raise "#{@name}: #{cuts} cuts of #{name} do not fit on the collector of #{device.name}" if span + 0.1 > strip.width
+      reach = feed_reach("Metal2", LINE_CURRENT)
+      _, entry, = port_plan(name)
+      raise "#{@name}: output #{name} is planned at no single edge" unless %w[left right].include?(entry["edge"])
+      y = line_port(name, entry["edge"] == "right" ? x - reach : x + reach)
+
+      # the row of cuts on the strip, the feed on the track, Metal3 between
+      stack(x, strip_y, "Metal1", "Metal3", cuts, 1, tight: true)
+      feed(x, y, "Metal2", "Metal3", LINE_CURRENT)
+      low, high = [y - reach, strip_y - 0.1].min, [y + reach, strip_y + 0.1].max
+      raise "#{@name}: Metal3 of #{name} is narrower than #{LINE_CURRENT} mA needs" if [span + 0.1, high - low].min < Knit.width_for("Metal3", LINE_CURRENT)
+      rect("Metal3", x - span / 2.0 - 0.05, low, x + span / 2.0 + 0.05, high)
+      y
     end
 
     # the grid lines of a column port's P and N pins, from the plan

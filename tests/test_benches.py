@@ -1,5 +1,6 @@
 """Static benches and tail_check.py."""
 
+import json
 import os
 import re
 import shutil
@@ -19,8 +20,8 @@ TAIL_CHECK = ROOT / "benches" / "tail_check.py"
 FIGURE = re.compile(r"(\w+)\s*=\s*(\S+)")
 
 # calculated values at tt
-# A line swing is the steered 3 mA times RL, 100 ohm per side.
-LINE_CURRENT_MA = 3.0
+# A line swing is the steered line current times RL, 100 ohm per side.
+LINE_CURRENT_MA = json.loads((ROOT / "layout" / "frame.json").read_text())["line_current"]
 LINE_LOAD_OHM = 100.0
 SWING_MVPPD = 2 * LINE_CURRENT_MA * LINE_LOAD_OHM
 

@@ -17,6 +17,13 @@ FRAME = json.loads((ROOT / "layout" / "frame.json").read_text())
 PORTS = json.loads((ROOT / "layout" / "ports.json").read_text())
 BUF = (ROOT / "lef" / "knit_buf.lef").read_text()
 EF = (ROOT / "lef" / "knit_ef.lef").read_text()
+HALF = FRAME["track_width"] / 2
+SPACE = check_frame.track_space(FRAME)
+
+
+def track_rect(x1, x2, y):
+    """A LEF RECT along the track at y."""
+    return f"RECT {x1:.3f} {y - HALF:.3f} {x2:.3f} {y + HALF:.3f} ;"
 
 
 def test_committed_views_keep_the_frame():
@@ -58,7 +65,8 @@ def test_outline_just_past_the_limits(size, expected):
 
 def test_output_pin_a_little_off_its_track():
     print("Y moved 0.01 um down")
-    text = edited(BUF, "RECT 44.000 34.000 45.000 34.800 ;", "RECT 44.000 33.990 45.000 34.790 ;")
+    y = FRAME["tracks"][0][0]
+    text = edited(BUF, track_rect(44.0, 45.0, y), track_rect(44.0, 45.0, y - 0.01))
     assert any("Y is not on track pair 0" in f for f in check_frame.faults(text, FRAME, PORTS["knit_buf"]))
 
 
@@ -67,7 +75,7 @@ def test_follower_output_on_a_track_fails():
     start = EF.index("PIN Y\n")
     end = EF.index("END Y\n", start)
     pin = EF[start:end]
-    moved = pin.split("LAYER")[0] + "LAYER Metal2 ;\n        RECT 20.000 30.400 21.000 31.200 ;\n    END\n  "
+    moved = pin.split("LAYER")[0] + f"LAYER Metal2 ;\n        {track_rect(20.0, 21.0, FRAME['tracks'][1][0])}\n    END\n  "
     text = EF[:start] + moved + EF[end:]
     assert any("Y is no Metal4 column pin" in f for f in check_frame.faults(text, FRAME, PORTS["knit_ef"]))
 
@@ -85,7 +93,7 @@ def test_garbled_lef_fails():
     with pytest.raises(ValueError):
         check_frame.parse(BUF.replace("SIZE", "SIZ"))
     with pytest.raises(ValueError):
-        check_frame.parse(edited(BUF, "RECT 0.000 34.000 1.000 34.800 ;", "RECT 0.000 34.000 1.000 ;"))
+        check_frame.parse(edited(BUF, track_rect(0.0, 1.0, FRAME["tracks"][0][0]), "RECT 0.000 34.000 1.000 ;"))
 
 
 def with_obstruction(rect):
@@ -96,25 +104,33 @@ def with_obstruction(rect):
 
 def test_metal2_on_a_free_track_fails():
     print("a Metal2 obstruction on track pair 2 of knit_buf")
-    text = with_obstruction("20.000 26.000 21.000 26.400")
+    y = FRAME["tracks"][2][1]
+    text = with_obstruction(f"20.000 {y - 0.2:.3f} 21.000 {y + 0.2:.3f}")
     assert len(check_frame.obstructions(text)) == len(check_frame.obstructions(BUF)) + 1
     assert any("Metal2 on free track pair 2" in f for f in check_frame.faults(text, FRAME, PORTS["knit_buf"]))
 
 
-def test_metal2_just_clear_of_a_free_track_passes():
-    print("a Metal2 obstruction 0.22 um below track pair 3")
-    low = FRAME["tracks"][3][1] - FRAME["track_width"] / 2 - 0.22
+@pytest.mark.parametrize("gap, fails", [(SPACE + 0.01, False), (SPACE - 0.01, True)])
+def test_metal2_beside_a_free_track(gap, fails):
+    print(f"a Metal2 obstruction {gap:.2f} um below track pair 3, which needs {SPACE} um")
+    low = FRAME["tracks"][3][1] - HALF - gap
     text = with_obstruction(f"20.000 {low - 0.4:.3f} 21.000 {low:.3f}")
-    assert not [f for f in check_frame.faults(text, FRAME, PORTS["knit_buf"]) if "free track" in f]
+    found = [f for f in check_frame.faults(text, FRAME, PORTS["knit_buf"]) if "free track" in f]
+    assert bool(found) == fails
+
+
+@pytest.mark.parametrize("width, space", [(0.39, 0.21), (0.4, 0.24)])
+def test_track_space_follows_the_track_width(width, space):
+    print(f"{width} um tracks keep {space} um of Metal2 space")
+    assert check_frame.track_space(dict(FRAME, track_width=width)) == space
 
 
 def test_output_on_the_wrong_pair_fails():
     print("knit_buf's Y and Y_N drawn on track pair 1")
     pair_0, pair_1 = FRAME["tracks"][0], FRAME["tracks"][1]
-    half = FRAME["track_width"] / 2
     text = BUF
     for old, new in zip(pair_0, pair_1):
-        text = edited(text, f"RECT 44.000 {old - half:.3f} 45.000 {old + half:.3f} ;", f"RECT 44.000 {new - half:.3f} 45.000 {new + half:.3f} ;")
+        text = edited(text, track_rect(44.0, 45.0, old), track_rect(44.0, 45.0, new))
     found = check_frame.faults(text, FRAME, PORTS["knit_buf"])
     assert any("Y is not on track pair 0" in f for f in found)
     assert any("Y_N is not on track pair 0" in f for f in found)
@@ -123,8 +139,7 @@ def test_output_on_the_wrong_pair_fails():
 def test_input_at_the_wrong_edge_fails():
     print("knit_buf's A pin moved to the right edge")
     y = FRAME["tracks"][0][0]
-    half = FRAME["track_width"] / 2
-    text = edited(BUF, f"RECT 0.000 {y - half:.3f} 1.000 {y + half:.3f} ;", f"RECT 44.000 {y - half:.3f} 45.000 {y + half:.3f} ;")
+    text = edited(BUF, track_rect(0.0, 1.0, y), track_rect(44.0, 45.0, y))
     assert any("A is not on track pair 0 at the left edge" in f for f in check_frame.faults(text, FRAME, PORTS["knit_buf"]))
 
 
@@ -180,18 +195,18 @@ def with_ef_obstruction(rect):
 def test_used_pair_at_an_edge_without_pin_fails():
     print("Metal2 of pair 0 drawn up to knit_ef's right edge, where it has no pin")
     y = FRAME["tracks"][0][0]
-    half = FRAME["track_width"] / 2
-    text = with_ef_obstruction(f"40.000 {y - half:.3f} 45.000 {y + half:.3f}")
+    text = with_ef_obstruction(f"40.000 {y - HALF:.3f} 45.000 {y + HALF:.3f}")
     assert any("pair 0 reaches the right edge" in f for f in check_frame.faults(text, FRAME, PORTS["knit_ef"]))
 
 
-def test_used_pair_just_clear_of_an_edge_passes():
-    print("Metal2 of pair 0 ending 0.22 um short of the pin length and spacing at knit_ef's right edge")
+@pytest.mark.parametrize("gap, fails", [(SPACE + 0.01, False), (SPACE - 0.01, True)])
+def test_used_pair_near_an_edge_without_pin(gap, fails):
+    print(f"Metal2 of pair 0 ending {gap:.2f} um short of the pin length at knit_ef's right edge, which needs {SPACE} um")
     y = FRAME["tracks"][0][0]
-    half = FRAME["track_width"] / 2
-    end = 45.0 - FRAME["pin_length"] - 0.22
-    text = with_ef_obstruction(f"40.000 {y - half:.3f} {end:.3f} {y + half:.3f}")
-    assert not [f for f in check_frame.faults(text, FRAME, PORTS["knit_ef"]) if "reaches the right edge" in f]
+    end = 45.0 - FRAME["pin_length"] - gap
+    text = with_ef_obstruction(f"40.000 {y - HALF:.3f} {end:.3f} {y + HALF:.3f}")
+    found = [f for f in check_frame.faults(text, FRAME, PORTS["knit_ef"]) if "reaches the right edge" in f]
+    assert bool(found) == fails
 
 
 def test_column_pin_off_its_planned_line_fails():

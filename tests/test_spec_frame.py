@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "doc" / "spec_frame.py"
 FRAME = ROOT / "layout" / "frame.json"
@@ -30,6 +32,9 @@ def test_every_number_and_port_is_in_the_tables():
     for pair, (p_y, n_y) in enumerate(frame["tracks"]):
         print(f"track pair {pair}")
         assert f"P at y {p_y:g}, N at y {n_y:g}" in text
+    print("line current and line load")
+    assert f"{frame['line_current']:g} mA DC" in text
+    assert f"rppd {frame['line_load']['w']:g} wide and {frame['line_load']['l']:g} long" in text
     for cell, plan in json.loads(PORTS.read_text()).items():
         print(f"ports of {cell}")
         assert f"``{cell}``" in text
@@ -53,6 +58,16 @@ def test_missing_frame_number_fails(tmp_path):
     (tmp_path / "frame.json").write_text(json.dumps(frame))
     result = run(tmp_path / "frame.json", PORTS, tmp_path / "out.rst")
     assert result.returncode != 0 and "vbt_width" in result.stderr
+
+
+@pytest.mark.parametrize("load", [{"w": 2.7}, [2.7, 0.77], {"w": 2.7, "l": "long"}])
+def test_garbled_line_load_fails(tmp_path, load):
+    print(f"frame.json with line_load {load!r}")
+    frame = json.loads(FRAME.read_text())
+    frame["line_load"] = load
+    (tmp_path / "frame.json").write_text(json.dumps(frame))
+    result = run(tmp_path / "frame.json", PORTS, tmp_path / "out.rst")
+    assert result.returncode != 0 and "spec_frame:" in result.stderr
 
 
 def test_garbled_inputs_fail(tmp_path):

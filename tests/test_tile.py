@@ -182,6 +182,7 @@ def test_pins_meet_at_each_junction(slices, tmp_path, order, refused):
     result, out = tile(tmp_path, description)
     if refused:
         assert result.returncode != 0
-        assert "knit_ef | knit_buf: pins at y [] meet pins at y [32.8, 34.4]" in result.stdout + result.stderr
+        pins = sorted(FRAME["tracks"][0])
+        assert f"knit_ef | knit_buf: pins at y [] meet pins at y {pins}" in result.stdout + result.stderr
     else:
         assert result.returncode == 0 and out.is_file()
