@@ -117,13 +117,25 @@ A differential line joins exactly one output to exactly one input.
   slice's output current. Every switch that drives a line does so through a
   base stage biased near -0.15 V, so that the switch that is off never sees
   2 VBE across it.
-* An input carries the line's load, RL = 100 ohm from each side to VCC, drawn
-  as rppd w = 2 um, l = 0.5 um, in parallel with the bases of its followers.
+* An input carries the line's load, RL = 100 ohm from each side to VCC, in
+  parallel with the bases of its followers. RL is drawn as the rppd that the
+  frame table below gives.
 * You never tap a line twice. A slice that feeds several inputs has one output
   pair for each.
 * knit_ef is the one exception. Its output is a low-impedance follower output
   at L2 for taps that are no knit input, and its output pins lie off the line
   tracks.
+
+A line carries its driver's whole tail current as DC, the line current of
+the frame table: from VCC through RL on the low side, along the Metal2
+tracks across any slice in between, into the collector of the driver's base
+stage. The tracks, RL and every via array on that path are drawn for it, and
+``layout/knit_frame.rb`` refuses a frame whose tracks or RL carry less. RL
+is wide enough to carry the line current within the rppd limit, and long
+enough to keep the resistance of the first landing's RL, rppd w = 2 um,
+l = 0.5 um. With the line current through each at tt and 27 C,
+``doc/review/line_load/run.sh`` finds RL 99.75 ohm against 99.62 ohm, 0.13 %
+above it (``doc/review/line_load/output.txt``).
 
 An input driven from off the chip keeps the line's levels. Each side sits
 within 0.1 V of the nominal levels, so its mean lies between -0.25 V and
@@ -242,7 +254,7 @@ inside it. The two edge lines are left to the neighbours.
   that leaves turning up before the line that arrives turns down.
 * The tiler gives both halves of a pair the same Metal4 length and the same
   cuts, adding an open stub to the shorter half. A straight change of rows
-  leaves the halves 3.2 um apart, twice the P-to-N pitch, before the stub.
+  leaves the halves 4 um apart, twice the P-to-N pitch, before the stub.
 * Lines that must match, such as the two inputs of SEL_F, the clocks of LA
   and LB, and Q0 and Q1 into SEL_A and SEL_B, get equal Metal4 and Metal2
   lengths in the same way.
