@@ -135,7 +135,10 @@ is wide enough to carry the line current within the rppd limit, and long
 enough to keep the resistance of the first landing's RL, rppd w = 2 um,
 l = 0.5 um. With the line current through each at tt and 27 C,
 ``doc/review/line_load/run.sh`` finds RL 99.75 ohm against 99.62 ohm, 0.13 %
-above it (``doc/review/line_load/output.txt``).
+above it (``doc/review/line_load/output.txt``). More of the wider RL is
+sheet resistance and less is head resistance, so it follows the resistor
+corner further: 1.13 % below the first RL at ff and 0 C, and 1.74 % above it
+at ss and 100 C, in the same run.
 
 An input driven from off the chip keeps the line's levels. Each side sits
 within 0.1 V of the nominal levels, so its mean lies between -0.25 V and

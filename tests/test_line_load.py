@@ -67,11 +67,15 @@ def test_another_size_and_a_missing_line_are_seen():
 def test_review_figure_is_of_this_load():
     text = (ROOT / "doc" / "review" / "line_load" / "output.txt").read_text()
     print(text)
-    match = re.search(r"^load rppd w = (\S+) l = (\S+) r_ohm", text, re.M)
-    assert match and (float(match.group(1)), float(match.group(2))) == pytest.approx(LOAD)
-    assert float(re.search(r" current (\S+) mA$", text, re.M).group(1)) == FRAME["line_current"]
-    difference = float(re.search(r"^difference_pct = (\S+)$", text, re.M).group(1))
-    assert abs(difference) < 1.0
+    corners = dict(re.findall(r"^corner (\w+) temp .*?^difference_pct = (\S+)$", text, re.M | re.S))
+    assert sorted(corners) == ["res_bcs", "res_typ", "res_wcs"]
+    for match in re.finditer(r"^load rppd w = (\S+) l = (\S+) r_ohm", text, re.M):
+        assert (float(match.group(1)), float(match.group(2))) == pytest.approx(LOAD)
+    for match in re.finditer(r" current (\S+) mA$", text, re.M):
+        assert float(match.group(1)) == FRAME["line_current"]
+
+    # RL keeps the first landing's resistance within 1 % at tt
+    assert abs(float(corners["res_typ"])) < 1.0
 
 
 def frame_copy(folder, **changes):
