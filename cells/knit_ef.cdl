@@ -3,8 +3,8 @@
 .subckt knit_ef A A_N Y Y_N VCC VEE VBT
 
 * line load, 100 ohm per side
-XRLOAD_P VCC A VEE rppd w=2.7e-6 l=0.77e-6
-XRLOAD_N VCC A_N VEE rppd w=2.7e-6 l=0.77e-6
+XRLOAD_P VCC A VEE rppd w=3e-6 l=0.885e-6
+XRLOAD_N VCC A_N VEE rppd w=3e-6 l=0.885e-6
 
 * first followers to L1
 XQFOLLOW1_P VCC A FOLLOW1_P VEE npn13G2 Nx=1

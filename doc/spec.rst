@@ -129,16 +129,18 @@ A differential line joins exactly one output to exactly one input.
 A line carries its driver's whole tail current as DC, the line current of
 the frame table: from VCC through RL on the low side, along the Metal2
 tracks across any slice in between, into the collector of the driver's base
-stage. The tracks, RL and every via array on that path are drawn for it, and
-``layout/knit_frame.rb`` refuses a frame whose tracks or RL carry less. RL
-is wide enough to carry the line current within the rppd limit, and long
-enough to keep the resistance of the first landing's RL, rppd w = 2 um,
-l = 0.5 um. With the line current through each at tt and 27 C,
-``doc/review/line_load/run.sh`` finds RL 99.75 ohm against 99.62 ohm, 0.13 %
-above it (``doc/review/line_load/output.txt``). More of the wider RL is
-sheet resistance and less is head resistance, so it follows the resistor
-corner further: 1.13 % below the first RL at ff and 0 C, and 1.74 % above it
-at ss and 100 C, in the same run.
+stage. The tracks, RL and every via array on that path carry at least 20 %
+more than the line current, which leaves room for a tail above its design
+value, and ``layout/knit_frame.rb`` refuses a frame whose tracks or RL carry
+less than the line current. Each head of RL and each collector that drives a
+line carries it up on one row of cuts that stands on the head or strip
+itself. RL is long enough to keep the resistance of the first landing's RL,
+rppd w = 2 um, l = 0.5 um. With the line current through each at tt and
+27 C, ``doc/review/line_load/run.sh`` finds RL 99.73 ohm against 99.62 ohm,
+0.11 % above it (``doc/review/line_load/output.txt``). More of the wider RL
+is sheet resistance and less is head resistance, so it follows the
+resistor corner further: 1.50 % below the first RL at ff and 0 C, and
+2.18 % above it at ss and 100 C, in the same run.
 
 An input driven from off the chip keeps the line's levels. Each side sits
 within 0.1 V of the nominal levels, so its mean lies between -0.25 V and

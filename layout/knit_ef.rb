@@ -51,7 +51,7 @@ tail_res1_n = s.rppd("XRTAIL1_N", 1.0, 1.0, 39.8, 1.6)
 
 # Input lines A and A_N on track pair 0
 
-a_y, an_y = s.line_input("A", follow1_p, follow1_n, x: [3.35, 11.35])
+a_y, an_y = s.line_input("A", follow1_p, follow1_n, x: [3.35, 10.94])
 
 # First followers FOLLOW1_P and FOLLOW1_N
 

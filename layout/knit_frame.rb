@@ -91,6 +91,10 @@ module Knit
   # Metal2 to Metal5 space beside a line wider than 0.39 um (Mn.e)
   WIDE_SPACE = { "Metal2" => 0.24, "Metal3" => 0.24, "Metal4" => 0.24, "Metal5" => 0.24 }
 
+  # how far a row of cuts may reach past the terminal metal it stands on,
+  # for the current to pass straight up into it
+  STACK_REACH = 0.3
+
   # DC current limits of the process specification, in mA, shared with the
   # current-density check benches/density_check.py
   DENSITY = JSON.parse(File.read(File.join(__dir__, "density.json")))
@@ -460,16 +464,18 @@ module Knit
     # a line input: its load pair RL from the line to VCC, the two tracks
     # from the left edge, and a lane down from each follower base onto its
     # track.  The loads stand on the centre lines x[0] for P and x[1] for N,
-    # the N load right of the P track's end.  A load's VCC end has a feed of
-    # its own into the rail, and its line end a feed up to Metal2 and a
-    # conductor down onto the track, all sized for the line current.
+    # the N load right of the P track's end.  Each head of a load carries
+    # the line current up on a row of cuts into a Metal2 block; the line
+    # end's block runs down onto the track as wide as the track, and the
+    # VCC end's block holds a feed of its own into the rail.
     def line_input(name, follower_p, follower_n, x:, loads: %w[XRLOAD_P XRLOAD_N], lane: 0.4)
       _, entry, = port_plan(name)
-      half = Knit.width_for("Metal2", LINE_CURRENT) / 2.0
+      half = TRACK_WIDTH / 2.0
       raise "#{@name}: #{name} takes two load centre lines, P and N" unless x.size == 2
 
-      # load bodies under the VCC rail
-      body_y = 44.0
+      # load bodies under the VCC rail, high enough that each VCC feed
+      # clears the rail taps of the upper row
+      body_y = 45.5
       load_p = rppd(loads[0], LOAD_WIDTH, LOAD_LENGTH, x[0] - LOAD_WIDTH / 2.0, body_y)
       load_n = rppd(loads[1], LOAD_WIDTH, LOAD_LENGTH, x[1] - LOAD_WIDTH / 2.0, body_y)
 
@@ -485,29 +491,48 @@ module Knit
         stack(follower.x, y, "Metal1", "Metal2")
       end
 
-      # each load's line end up to Metal2 and down onto its track, its VCC
-      # end up to the rail; each feed's pads start at the head's inner edge
-      reach = feed_reach("Metal1", LINE_CURRENT)
+      # each load's line end down onto its track, its VCC end up to the rail
       [[load_p, x[0], p_y], [load_n, x[1], n_y]].each do |load, centre, y|
-        line_end = load.bottom.top - reach
-        feed(centre, line_end, "Metal1", "Metal2", LINE_CURRENT)
-        conductor("Metal2", LINE_CURRENT, [centre, load.bottom.top], [centre, y])
-        vcc_tap(centre, load.top.bottom + reach, current: LINE_CURRENT)
+        line_end = head_block(load.bottom, -1)
+        wire("Metal2", TRACK_WIDTH, [centre, line_end[1]], [centre, y])
+        vcc_end = head_block(load.top, 1)
+        vcc_tap(centre, vcc_end[1] - feed_reach("Metal2", LINE_CURRENT), current: LINE_CURRENT, from: "Metal2")
       end
       [p_y, n_y]
     end
 
+    # a row of cuts on a load's head, Metal1 to Metal2, with as many cuts as
+    # a feed of the line current holds, and a Metal2 block as wide as the
+    # row and TRACK_WIDTH + 0.2 deep that leaves the head away from the
+    # body (direction -1 down, 1 up).  Returns the block's near and far y.
+    # The row reaches no further than STACK_REACH past the head, so that
+    # the current passes straight up.
+    def head_block(head, direction)
+      cuts = Knit.array_for(Knit.cuts_for("Via1", LINE_CURRENT)).reduce(:*)
+      span = CUT_SIZE["Via1"] + (CUT_SIZE["Via1"] + CUT_SPACE["Via1"]) * (cuts - 1)
+      raise "#{@name}: a row of #{cuts} cuts reaches more than #{STACK_REACH} um past a load head #{head.width} um wide" if (span - head.width).abs > 2 * STACK_REACH
+      x = head.center.x
+      y = head.center.y
+      stack(x, y, "Metal1", "Metal2", cuts, 1, tight: true)
+      near = y - direction * 0.1
+      far = near + direction * (TRACK_WIDTH + 0.2)
+      rect("Metal2", x - span / 2.0 - 0.05, near, x + span / 2.0 + 0.05, far)
+      [near, far]
+    end
+
     # a line output: the collector strip of the device that drives the line
-    # up to Metal3 on one row of cuts, Metal3 as wide as the row down to the
-    # plan's track, and a feed onto the track, each via array sized for the
-    # line current, so that the two sides of a pair get the same arrays
+    # up to Metal3 on one row of cuts, as many as a feed of the line current
+    # holds, Metal3 as wide as the row down to the plan's track, and a feed
+    # onto the track, so that the two sides of a pair get the same arrays.
+    # The strip reaches no further than STACK_REACH past the row.
     def line_output(name, device)
       x = device.x + device.right / 2.0
       strip = device.collector
       strip_y = strip.center.y
-      cuts = CUTS[0, 2].map { |cut| Knit.cuts_for(cut, LINE_CURRENT) }.max
+      cuts = CUTS[0, 2].map { |cut| Knit.array_for(Knit.cuts_for(cut, LINE_CURRENT)).reduce(:*) }.max
       span = CUT_SIZE["Via1"] + (CUT_SIZE["Via1"] + CUT_SPACE["Via1"]) * (cuts - 1)
       raise "#{@name}: #{cuts} cuts of #{name} do not fit on the collector of #{device.name}" if span + 0.1 > strip.width
+      raise "#{@name}: the collector of #{device.name} reaches more than #{STACK_REACH} um past the row of #{name}" if strip.width - span > 2 * STACK_REACH
       reach = feed_reach("Metal2", LINE_CURRENT)
       _, entry, = port_plan(name)
       raise "#{@name}: output #{name} is planned at no single edge" unless %w[left right].include?(entry["edge"])
@@ -544,10 +569,10 @@ module Knit
 
     # Supplies
 
-    # a stack from Metal1 up to the VCC rail, under the rail, for a current
-    def vcc_tap(x, y, current:)
+    # a stack up to the VCC rail, under the rail, for a current
+    def vcc_tap(x, y, current:, from: "Metal1")
       raise "#{@name}: VCC tap at y=#{y} is not under the rail" unless y - 1.0 >= VCC_RAIL[0] && y + 1.0 <= VCC_RAIL[1]
-      feed(x, y, "Metal1", "TopMetal2", current)
+      feed(x, y, from, "TopMetal2", current)
     end
 
     # a stack from Metal1 up to the VEE rail, over the rail, for a current

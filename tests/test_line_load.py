@@ -78,6 +78,16 @@ def test_review_figure_is_of_this_load():
     assert abs(float(corners["res_typ"])) < 1.0
 
 
+def test_line_path_carries_a_fifth_more_than_the_line_current():
+    limits = json.loads((ROOT / "layout" / "density.json").read_text())
+    current = FRAME["line_current"]
+    track = limits["metals"]["Metal2"]["ma_per_um"] * FRAME["track_width"]
+    load = limits["rppd_ma_per_um"] * LOAD[0]
+    print(f"{current} mA on the line: tracks carry {track:g} mA, RL {load:g} mA")
+    assert track >= 1.2 * current - 1e-9
+    assert load >= 1.2 * current - 1e-9
+
+
 def frame_copy(folder, **changes):
     """A copy of the frame library in folder, with frame.json changed."""
     for name in ("knit_frame.rb", "knit_blank.rb", "ports.json", "density.json"):
