@@ -97,11 +97,12 @@ def frame_copy(folder, **changes):
     return folder / "knit_blank.rb"
 
 
+# the library holds both to the line current with the tails' 10 % allowance
 @pytest.mark.parametrize("changes, says", [
-    ({"track_width": 1.5}, None),
-    ({"track_width": 1.49}, "tracks carry"),
-    ({"line_load": {"w": 2.5, "l": 0.7}}, None),
-    ({"line_load": {"w": 2.49, "l": 0.7}}, "RL 2.49 um wide"),
+    ({"track_width": 1.65}, None),
+    ({"track_width": 1.64}, "tracks carry"),
+    ({"line_load": {"w": 2.75, "l": 0.8}}, None),
+    ({"line_load": {"w": 2.74, "l": 0.8}}, "RL 2.74 um wide"),
 ])
 def test_frame_library_refuses_a_track_or_load_short_of_the_line_current(tmp_path, changes, says):
     print(f"frame.json with {changes}, {FRAME['line_current']} mA on the line")
