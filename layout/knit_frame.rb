@@ -123,8 +123,8 @@ module Knit
   # the tracks and RL carry the line current with the tails' allowance,
   # as the current-density check judges it
   RATED_LINE_CURRENT = LINE_CURRENT * (1.0 + DENSITY["allowance_pct"] / 100.0)
-  raise "frame.json: #{TRACK_WIDTH} um tracks carry #{capacity('Metal2', TRACK_WIDTH)} mA, not the line's #{RATED_LINE_CURRENT} mA" unless capacity("Metal2", TRACK_WIDTH) >= RATED_LINE_CURRENT
-  raise "frame.json: RL #{LOAD_WIDTH} um wide carries #{DENSITY['rppd_ma_per_um'] * LOAD_WIDTH} mA, not the line's #{RATED_LINE_CURRENT} mA" unless DENSITY["rppd_ma_per_um"] * LOAD_WIDTH >= RATED_LINE_CURRENT
+  raise "frame.json: #{TRACK_WIDTH} um tracks carry #{capacity('Metal2', TRACK_WIDTH)} mA, not the line's #{RATED_LINE_CURRENT} mA" unless capacity("Metal2", TRACK_WIDTH) >= RATED_LINE_CURRENT - 1e-9
+  raise "frame.json: RL #{LOAD_WIDTH} um wide carries #{DENSITY['rppd_ma_per_um'] * LOAD_WIDTH} mA, not the line's #{RATED_LINE_CURRENT} mA" unless DENSITY["rppd_ma_per_um"] * LOAD_WIDTH >= RATED_LINE_CURRENT - 1e-9
 
   # columns and rows of an array of n cuts, as square as it goes
   def self.array_for(cuts)
