@@ -229,6 +229,18 @@ def test_unexpected_device_shape_fails(tmp_path):
         judge_toy(tmp_path, [0.3], rppd_pads=3)
 
 
+def test_unknown_device_cell_fails(tmp_path):
+    print("checking that a device the check cannot rate fails")
+    layout = db.Layout()
+    top = layout.create_cell("toy")
+    resistor = layout.create_cell("rsil")
+    resistor.shapes(check.layer_of(layout, "Metal1")).insert(box(0.0, 0.0, 1.0, 0.3))
+    top.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans()))
+    layout.write(str(tmp_path / "rsil.gds"))
+    with pytest.raises(check.CheckError, match="no kit device"):
+        check.read_layout(tmp_path / "rsil.gds", "toy")
+
+
 def test_missing_layout_fails(tmp_path):
     print("checking that a missing layout fails")
     with pytest.raises(check.CheckError, match="no layout"):
