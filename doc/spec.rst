@@ -396,6 +396,11 @@ two or more is bounded by the sum of its terminal currents, for every item
 in it. A net with pins on more than one shape, or a contact outside the
 kit's devices, makes the check fail until it learns to bound them.
 
+A slice that stores a value, such as knit_latch, knit_div2 and knit_reg4,
+is judged in each value it can hold. Its static bench sets every stored
+value in turn and measures each in a settled window of its own, because an
+operating point alone can settle with a hold pair balanced.
+
 The rows ``NAME_density`` hold the largest share of its limit of any item
 to at most 1, and the rows ``NAME_via_pairs`` count the differential net
 pairs whose halves have different via arrays. The check writes every item,
