@@ -117,13 +117,30 @@ A differential line joins exactly one output to exactly one input.
   slice's output current. Every switch that drives a line does so through a
   base stage biased near -0.15 V, so that the switch that is off never sees
   2 VBE across it.
-* An input carries the line's load, RL = 100 ohm from each side to VCC, drawn
-  as rppd w = 2 um, l = 0.5 um, in parallel with the bases of its followers.
+* An input carries the line's load, RL = 100 ohm from each side to VCC, in
+  parallel with the bases of its followers. RL is drawn as the rppd that the
+  frame table below gives.
 * You never tap a line twice. A slice that feeds several inputs has one output
   pair for each.
 * knit_ef is the one exception. Its output is a low-impedance follower output
   at L2 for taps that are no knit input, and its output pins lie off the line
   tracks.
+
+A line carries its driver's whole tail current as DC, the line current of
+the frame table: from VCC through RL on the low side, along the Metal2
+tracks across any slice in between, into the collector of the driver's base
+stage. The tracks, RL and every via array on that path carry at least 20 %
+more than the line current, which leaves room for a tail above its design
+value, and ``layout/knit_frame.rb`` refuses a frame whose tracks or RL carry
+less than the line current. Each head of RL and each collector that drives a
+line carries it up on one row of cuts that stands on the head or strip
+itself. RL is long enough to keep the resistance of the first landing's RL,
+rppd w = 2 um, l = 0.5 um. With the line current through each at tt and
+27 C, ``doc/review/line_load/run.sh`` finds RL 99.73 ohm against 99.62 ohm,
+0.11 % above it (``doc/review/line_load/output.txt``). More of the wider RL
+is sheet resistance and less is head resistance, so it follows the
+resistor corner further: 1.50 % below the first RL at ff and 0 C, and
+2.18 % above it at ss and 100 C, in the same run.
 
 An input driven from off the chip keeps the line's levels. Each side sits
 within 0.1 V of the nominal levels, so its mean lies between -0.25 V and
@@ -242,7 +259,7 @@ inside it. The two edge lines are left to the neighbours.
   that leaves turning up before the line that arrives turns down.
 * The tiler gives both halves of a pair the same Metal4 length and the same
   cuts, adding an open stub to the shorter half. A straight change of rows
-  leaves the halves 3.2 um apart, twice the P-to-N pitch, before the stub.
+  leaves the halves 4 um apart, twice the P-to-N pitch, before the stub.
 * Lines that must match, such as the two inputs of SEL_F, the clocks of LA
   and LB, and Q0 and Q1 into SEL_A and SEL_B, get equal Metal4 and Metal2
   lengths in the same way.
@@ -309,6 +326,128 @@ Resistor bodies lie off the signal tracks. A Metal4 pin inside a slice
 reserves its column over that slice, and the tiler runs only the pin's own
 net in that column there.
 
+
+Current density
+---------------
+
+A CML state can last indefinitely, so every wire, via array, contact and
+resistor of a slice carries its largest DC current for good. You draw each
+one for that current, at the hottest point of the operating range, within
+the process specification's limits. ``layout/density.json`` holds them, and
+the table below is generated from it by ``doc/spec_density.py``.
+
+.. include:: spec_density.rst
+
+Drawing from current
+~~~~~~~~~~~~~~~~~~~~
+
+The frame library sizes a wire or a stack from the current it must carry.
+``Slice#conductor(metal, current, *points)`` draws a wire as wide as the
+current needs, ``Slice#feed(x, y, from, to, current)`` draws a via stack
+whose every level has the cuts it needs, and ``vcc_tap`` and ``vee_tap``
+take the current of their tap. TopVia2 stays a single cut, which carries
+10 mA. ``Slice#nested_feed(x, y, from, to, current, columns:, rows:)``
+draws a stack with the same array of cuts on every level up to Via4, for a
+device strip or a resistor head: its arrays reach no more than
+``STACK_REACH`` past each other and past the terminal metal, so the check
+takes each of its pads as a stack and no pad as a wire. A strip or head
+too short for the cuts that the current needs is a case for a wider
+device. Current leaves a device through a via row on its own terminal metal
+and travels on Metal2 and above, where a micrometre carries twice what it
+carries on Metal1. Both halves of a differential path get the same via
+arrays, because a cut is 5 to 20 ohm and one cut more on one side moves
+that side's delay.
+
+The check
+~~~~~~~~~
+
+``benches/density_check.py`` judges a slice at every corner, as the bench
+``NAME_density`` of ``signoff/knit.toml``. It reads the slice's GDS with
+KLayout, merges each metal into polygons, groups the cuts that join the
+same two polygons into one via array, and finds each kit device by its
+PCell. It runs the cell's static bench on the extracted RC netlist with a
+0 V source in series with every device terminal, and takes every terminal
+current in each settled state that the bench measures. The tail rows allow
+a tail 10 % off its design value, so the check raises every current by
+that allowance before it judges it. It matches the layout's devices to the
+netlist's with KLayout's netlist comparer, and fails if they differ.
+
+.. list-table:: How the check bounds each item
+   :header-rows: 1
+
+   * - Item
+     - Current taken
+   * - via array
+     - what lies on one side of it, when taking it out splits the net;
+       otherwise half the net's summed terminal currents
+   * - metal polygon
+     - half the sum of the currents that enter it through its via arrays,
+       device terminals and pins, against its narrowest width, the PCell's
+       own strips included. A pad whose via arrays and terminals each lie
+       within every other one grown by 0.3 um passes current straight up
+       and has no width limit
+   * - rppd
+     - its terminal current, against its drawn width
+   * - npn13G2
+     - its collector or emitter current, whichever is larger, against the
+       limit per emitter
+
+The VCC and VEE rails and the VBT track run edge to edge, so the check
+takes them out and the frame rates them. The second table above gives what
+each of them carries. The slices of a row together may draw no more than
+that from a rail on either side of a feed, and no tool sums a row's supply
+currents yet (``signoff/pending``). A piece that reaches a rail
+through one via array is solved exactly. A piece that reaches it through
+two or more is bounded by the sum of its terminal currents, for every item
+in it. A net with pins on more than one shape, or a contact outside the
+kit's devices, makes the check fail until it learns to bound them.
+
+A slice that stores a value, such as knit_latch, knit_div2 and knit_reg4,
+is judged in each value it can hold. Its static bench sets every stored
+value in turn and measures each in a settled window of its own, because an
+operating point alone can settle with a hold pair balanced.
+
+The rows ``NAME_density`` hold the largest share of its limit of any item
+to at most 1, and the rows ``NAME_via_pairs`` count the differential net
+pairs whose halves have different via arrays. The check writes every item,
+largest share first, to ``density.txt`` in the run folder of each corner.
+
+What the check leaves out, and why it stays on the safe side:
+
+- Contacts and bar contacts lie only inside the kit's PCells. An npn13G2's
+  contacts are rated by its limit per emitter, and an rppd's by its width,
+  since the specification gives no limit for bar contacts. The PCells'
+  own metal and Via1 cuts are judged like any other.
+- The emitter current of an npn13G2 with several emitters is split evenly
+  among their Metal1 stripes, as the device is drawn to share it.
+- The substrate current of every npn13G2 is left out. The check fails if
+  any exceeds 1 uA.
+- A rail's own current can share a parallel path through the ring and two
+  taps. The check does not count that share, so the ring carries no supply
+  current of its own, and each resistor end and collector reaches its rail
+  through a feed of its own.
+- The limits hold for 11 years at 105 C. The check reads each npn13G2's
+  rise above the die from its thermal node, and the rows ``NAME_junction``
+  hold the hottest junction to 105 C, because the wiring on a device runs
+  at its temperature.
+
+``tests/test_density_check.py`` holds the check to a via, a metal width and
+an rppd width at their limits and just past them, and compares two figures
+with a hand calculation at tt. knit_buf's bench sinks 3 mA from A, so
+XRLOAD_P carries 3 mA and the follower's base current, 3.000 to 3.005 mA
+before the allowance. XQTAIL's rise equals its power times the kit's
+thermal resistance, 3260 (4 / Nx)^0.9 K/W, within 5 %; the check writes
+each npn13G2's power and rise to ``thermal.txt`` beside ``density.txt``.
+
+Wiring resistance
+~~~~~~~~~~~~~~~~~
+
+Every row signs off on Magic's extraction with wiring resistance
+(``parasitics = "rc"``). That extraction gives no resistance to a net that
+joins only npn13G2 terminals, such as a switch's collector and its base
+stage's emitter, or a base stage's collector and its output pin, and it
+starts a net with a resistor at the npn13G2 terminal itself. A klayout-pex
+extraction closes that gap, and the final selector needs it.
 
 Slices
 ------

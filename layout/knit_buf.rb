@@ -24,8 +24,7 @@ divider_current = margin * 0.4
 
 PITCH = Knit::CUT_SIZE["Via1"] + Knit::CUT_SPACE["Via1"]
 
-# space between Metal2 to Metal5 lines wider than 0.195 um (rule M2.e)
-WIDE_SPACE = 0.24
+WIDE_SPACE = Knit::WIDE_SPACE["Metal2"]
 
 # a point on the 5 nm drawing grid
 def snap(value)
@@ -111,7 +110,7 @@ bias_bottom = s.rppd("XRBIAS_BOTTOM", 0.5, 26.0, 8.0, 48.0, lying: true)
 
 # Input lines A and A_N on track pair 0
 
-a_y, an_y = s.line_input("A", follow_p, follow_n)
+a_y, an_y = s.line_input("A", follow_p, follow_n, x: [3.35, 21.5])
 
 # Tail TAIL, DEGEN and VBT
 
@@ -215,17 +214,20 @@ s.conductor("Metal3", tail_current, [row.left, landing_y], [up_x, landing_y], [u
 
 # Outputs Y and Y_N on track pair 0
 
-# both collectors leave through two cut rows below their strips, up to
-# Metal4, and down onto their tracks through as many rows as a track holds
+# both collectors leave through one row of cuts along their strips, the
+# most a strip holds, which keeps Y_N's Metal2 clear of the Y track below;
+# up to Metal4, and down onto their tracks through as many rows as a track
+# holds
 track_rows = [((Knit::TRACK_WIDTH - 0.02 - Knit::CUT_SIZE["Via2"]) / PITCH + 1e-9).floor + 1, 3].min
 track_columns = (Knit.cuts_for("Via2", tail_current).to_f / track_rows).ceil
 [["Y", base_p], ["Y_N", base_n]].each do |name, device|
-  strip = strip_feed(s, device.collector, "Metal1", "Metal4", tail_current, rows: 2, toward: -1)
+  strip = strip_feed(s, device.collector, "Metal1", "Metal4", Knit::RATED_LINE_CURRENT)
   x = snap(strip.center.x)
   _, entry, side = s.port_plan(name)
   y = Knit::TRACKS[entry["pair"]][side == :p ? 0 : 1]
   track = s.nested_feed(x, y, "Metal2", "Metal4", tail_current, columns: track_columns, rows: track_rows)
   s.line_port(name, track.left)
+
   # the plate runs at least as far as it is wide, since the check takes a
   # short plate's length for its width
   least = Knit.width_for("Metal4", tail_current)
