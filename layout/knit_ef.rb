@@ -5,12 +5,25 @@ require_relative "knit_frame"
 
 out = $out || "build/gds/knit_ef.gds"
 s = Knit::Slice::new("knit_ef", 9)
-lane = 0.4
-m2 = 0.6
 upper = Knit::UPPER_ROW
 row0 = Knit::TAIL_ROW
 row1 = row0 + Knit::ROW_PITCH
 row2 = row1 + Knit::ROW_PITCH
+
+# Currents
+
+# each tail and follower carries 1 mA and the collector diode both
+# followers' 2 mA; wires and vias are drawn for a quarter more, so that
+# each stays near 0.8 of its limit at the corners
+margin = 1.25
+follower = 1.0 * margin
+shared = 2.0 * margin
+
+# base currents, a few uA, and the ring, which carries none
+bias = 0.1
+
+# Metal2 kept from an emitter stripe, which the PCell draws
+clear = 0.21
 
 # Columns
 
@@ -20,14 +33,15 @@ row2 = row1 + Knit::ROW_PITCH
 first_p = 9.2
 out_p, out_n = s.column_x("Y")
 first_n = 35.8
+middle = s.width / 2.0
 
 # Devices
 
 # upper row: first followers outside, second followers and their shared
-# collector diode inside
+# collector diode inside, the diode centred between them
 follow1_p = s.npn("XQFOLLOW1_P", 1, first_p - 1.6, upper)
 follow2_p = s.npn("XQFOLLOW2_P", 1, out_p - 1.6, upper)
-collector = s.npn("XQCOLLECTOR", 2, 19.2, upper)
+collector = s.npn("XQCOLLECTOR", 2, middle - Knit::NPN_PITCH / 2.0, upper)
 follow2_n = s.npn("XQFOLLOW2_N", 1, out_n + 1.6, upper)
 follow1_n = s.npn("XQFOLLOW1_N", 1, first_n + 1.6, upper)
 
@@ -43,108 +57,135 @@ tail2_p = s.npn("XQTAIL2_P", 1, out_p, row0)
 tail2_n = s.npn("XQTAIL2_N", 1, out_n, row0)
 tail1_n = s.npn("XQTAIL1_N", 1, first_n, row0)
 
-# resistors
+# resistors, mirrored about the middle
 tail_res1_p = s.rppd("XRTAIL1_P", 1.0, 1.0, 4.0, 1.6)
 tail_res2_p = s.rppd("XRTAIL2_P", 1.0, 1.0, 19.0, 1.6)
 tail_res2_n = s.rppd("XRTAIL2_N", 1.0, 1.0, 25.0, 1.6)
-tail_res1_n = s.rppd("XRTAIL1_N", 1.0, 1.0, 39.8, 1.6)
+tail_res1_n = s.rppd("XRTAIL1_N", 1.0, 1.0, 40.0, 1.6)
 
 # Input lines A and A_N on track pair 0
 
-a_y, an_y = s.line_input("A", follow1_p, follow1_n)
+s.line_input("A", follow1_p, follow1_n)
 
-# First followers FOLLOW1_P and FOLLOW1_N
+# Collector bars
 
-# emitter out to the column lane, which feeds the second follower's base
-# and comes down onto the column's top diode
-s.wire("Metal2", m2, [follow1_p.emitter.left, upper], [first_p + 0.2, upper])
-s.stack(first_p, upper, "Metal1", "Metal2")
-s.run(follow2_p.base, first_p - 0.2)
-s.wire("Metal1", lane, [first_p, upper], [first_p, shift1a_p.collector.bottom])
-s.wire("Metal2", m2, [follow1_n.emitter.right, upper], [first_n - 0.2, upper])
-s.stack(first_n, upper, "Metal1", "Metal2")
-s.run(follow2_n.base, first_n + 0.2)
-s.wire("Metal1", lane, [first_n, upper], [first_n, shift1a_n.collector.bottom])
-
-# Second followers and their collector diode COLLECTOR
-
-# the diode's base joins its collector between its two emitters
-short_x = collector.x + Knit::NPN_PITCH / 2.0
-s.wire("Metal1", lane, [short_x, collector.base.bottom], [short_x, collector.collector.top])
-
-# its emitter out on both sides, up and into the followers' collectors
-feed_p = out_p + 1.6
-feed_n = out_n - 1.6
-s.wire("Metal2", m2, [feed_p - 0.2, upper], [feed_n + 0.2, upper])
-[[feed_p, follow2_p], [feed_n, follow2_n]].each do |x, follower|
-  s.stack(x, upper, "Metal1", "Metal2")
-  s.wire("Metal1", lane, [x, upper], [x, follower.collector.center.y])
-  s.run(follower.collector, x)
-end
-
-# Outputs Y and Y_N
-
-# emitters out to the output lanes, down onto the output columns
-s.wire("Metal2", m2, [follow2_p.emitter.left, upper], [out_p + 0.2, upper])
-s.stack(out_p, upper, "Metal1", "Metal2")
-s.wire("Metal1", lane, [out_p, upper], [out_p, shift2_p.collector.bottom])
-s.wire("Metal2", m2, [follow2_n.emitter.right, upper], [out_n - 0.2, upper])
-s.stack(out_n, upper, "Metal1", "Metal2")
-s.wire("Metal1", lane, [out_n, upper], [out_n, shift2_n.collector.bottom])
-
-# Metal4 pins above the tracks, off every line track
-pin_y = 36.3
-[["Y", out_p], ["Y_N", out_n]].each do |name, x|
-  s.stack(x, pin_y, "Metal1", "Metal4")
-  s.column_pin(name, pin_y)
+# A current leaves or enters a collector strip through a via row onto a
+# Metal2 bar, which stays clear of the emitter stripe below the strip. A
+# diode's base comes up a side lane onto the bar's far end.
+collector_bar = lambda do |device, current, side = nil|
+  x = device.collector.center.x
+  half = s.row_feed(x, device.collector.center.y, "Metal1", "Metal2", current, length: device.collector.width)
+  y = device.emitter.top + clear + Knit.width_for("Metal2", current) / 2.0
+  ends = [x - half, x + half]
+  if side
+    s.run(device.base, side)
+    s.conductor("Metal1", bias, [side, device.base.bottom], [side, y])
+    s.feed(side, y, "Metal1", "Metal2", bias)
+    ends += [side - 0.2, side + 0.2]
+  end
+  s.conductor("Metal2", current, [ends.min, y], [ends.max, y])
+  [x, y, half]
 end
 
 # Diode columns
 
-# each diode: collector run to a side lane, down to its base; emitter
-# straight down onto the collector of the device below
-side = { shift1a_p => -1.6, shift1b_p => -1.6, shift2_p => 1.6,
-         shift2_n => -1.6, shift1b_n => 1.6, shift1a_n => 1.6 }
-below = { shift1a_p => shift1b_p, shift1b_p => tail1_p, shift2_p => tail2_p,
-          shift2_n => tail2_n, shift1b_n => tail1_n, shift1a_n => shift1b_n }
-side.each do |diode, offset|
-  x = diode.x + offset
-  s.run(diode.collector, x)
-  s.run(diode.base, x)
-  s.wire("Metal1", lane, [x, diode.base.bottom], [x, diode.collector.top])
-  target = below[diode]
-  s.wire("Metal2", m2, [diode.x, diode.emitter.top], [diode.x, target.collector.center.y])
-  s.stack(diode.x, target.collector.center.y, "Metal1", "Metal2", tight: true)
+# each column from the top: a lane from the upper row lands on the first
+# device's bar through a Via2 row; each emitter comes down on Metal2 onto
+# the bar of the device below
+columns = {
+  first_p => [[shift1a_p, -1.6], [shift1b_p, -1.6], [tail1_p, nil]],
+  out_p => [[shift2_p, 1.6], [tail2_p, nil]],
+  out_n => [[shift2_n, -1.6], [tail2_n, nil]],
+  first_n => [[shift1a_n, 1.6], [shift1b_n, 1.6], [tail1_n, nil]],
+}
+landing = {}
+columns.each do |column, devices|
+  above = nil
+  devices.each do |device, offset|
+    x, y, half = collector_bar.call(device, follower, offset && device.x + offset)
+    if above
+      s.conductor("Metal2", follower, [x, above.emitter.bottom + 0.1], [x, y])
+    else
+      s.row_feed(x, y, "Metal2", "Metal3", follower, length: device.collector.width)
+      s.conductor("Metal3", follower, [x - half, y], [x + half, y])
+      landing[column] = y
+    end
+    above = device
+  end
+end
+
+# Upper row
+
+# emitters leave through Via2 arrays on their stripes, low on the stripe
+# for the followers and high for the collector diode, so that the lanes
+# down to the columns pass under the collector diode's wiring
+emitter_y = upper - 0.3
+shared_y = upper + 0.25
+feed_y = 43.5
+
+# first followers: collector up to VCC, emitter down its column; the
+# second follower's base joins the column lane
+[[follow1_p, follow2_p, first_p], [follow1_n, follow2_n, first_n]].each do |first, second, column|
+  x, y, = collector_bar.call(first, follower)
+  s.conductor("Metal2", follower, [x, y], [x, feed_y + Knit.width_for("Metal2", follower) / 2.0])
+  s.vcc_feed(x, feed_y, "Metal2", current: follower)
+  s.feed(first.x, emitter_y, "Metal2", "Metal3", follower)
+  s.conductor("Metal3", follower, [first.x, emitter_y], [column, emitter_y], [column, landing[column]])
+  s.run(second.base, column)
+  s.feed(column, second.base.center.y, "Metal1", "Metal3", bias)
+end
+
+# second followers: emitter down the output column
+[[follow2_p, out_p], [follow2_n, out_n]].each do |second, column|
+  s.feed(second.x, emitter_y, "Metal2", "Metal3", follower)
+  s.conductor("Metal3", follower, [second.x, emitter_y], [column, emitter_y], [column, landing[column]])
+end
+
+# collector diode: collector and base up to VCC, one emitter array for
+# each second follower's collector
+x, y, = collector_bar.call(collector, shared, collector.x - 1.6)
+s.conductor("Metal2", shared, [x, y], [x, feed_y + Knit.width_for("Metal2", shared) / 2.0])
+s.vcc_feed(x, feed_y, "Metal2", current: shared)
+[[collector.x, follow2_p], [collector.x + Knit::NPN_PITCH, follow2_n]].each do |emitter_x, second|
+  s.feed(emitter_x, shared_y, "Metal2", "Metal3", follower)
+  strip_x = second.collector.center.x
+  strip_y = second.collector.center.y
+  half = s.row_feed(strip_x, strip_y, "Metal1", "Metal3", follower, length: second.collector.width)
+  far = strip_x < emitter_x ? strip_x - half : strip_x + half
+  s.conductor("Metal3", follower, [emitter_x, shared_y], [emitter_x, strip_y], [far, strip_y])
+end
+
+# Outputs Y and Y_N
+
+# Metal4 pins above the tracks, off every line track, on the column lanes
+pin_y = 36.3
+[["Y", out_p], ["Y_N", out_n]].each do |name, x|
+  s.stack(x, pin_y, "Metal3", "Metal4")
+  s.column_pin(name, pin_y)
 end
 
 # Tails DEGEN1, DEGEN2 and VBT
 
+# each emitter runs on Metal2 to the head of its resistor; the foot has
+# its own stack into the VEE rail, so that no tail current runs along the
+# ring. Each stack sits over its pad, off the resistor body.
 s.vbt_track
 [[tail1_p, tail_res1_p], [tail2_p, tail_res2_p], [tail2_n, tail_res2_n], [tail1_n, tail_res1_n]].each do |tail, resistor|
-  x = resistor.x + 0.5
-  if x < tail.x
-    s.wire("Metal2", m2, [tail.emitter.right, row0], [x - 0.2, row0])
-  else
-    s.wire("Metal2", m2, [tail.emitter.left, row0], [x + 0.2, row0])
-  end
-  s.stack(x, row0, "Metal1", "Metal2")
-  s.wire("Metal1", lane, [x, row0], [x, resistor.top.bottom])
-  s.wire("Metal1", lane, [x, resistor.bottom.top], [x, 0.0])
+  x = resistor.x + resistor.width / 2.0
+  edge = x < tail.x ? tail.emitter.left + 0.1 : tail.emitter.right - 0.1
+  head_y = resistor.top.bottom + 0.25
+  s.feed(x, head_y, "Metal1", "Metal2", follower)
+  s.conductor("Metal2", follower, [edge, row0], [x, row0], [x, head_y])
+  s.vee_tap(x, resistor.bottom.top - 0.25, current: follower)
   s.stack(tail.x, Knit::VBT_Y, "Metal1", "Metal3", 3, 1, tight: true)
 end
 
-# Supplies
+# Ring
 
-# VCC: first-follower collectors, collector diode
-[[follow1_p.x, follow1_p], [follow1_n.x, follow1_n], [short_x, collector]].each do |x, device|
-  s.wire("Metal1", lane, [x, device.collector.bottom], [x, 44.2])
-  s.vcc_tap(x, 44.2, current: 1.0)
-end
-
-# VEE: the ring up to the rail
-[2.0, 22.5, 42.0].each do |x|
-  s.wire("Metal1", lane, [x, 0.0], [x, 1.6])
-  s.vee_tap(x, 1.6, current: 1.0)
+# tie the ring to the VEE rail in three places
+[2.0, middle, 42.0].each do |x|
+  s.conductor("Metal1", bias, [x, 0.0], [x, 1.6])
+  s.vee_tap(x, 1.6, current: bias)
 end
 
 s.write(out)

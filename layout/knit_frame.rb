@@ -380,6 +380,25 @@ module Knit
       wire(metal, Knit.width_for(metal, current), *points)
     end
 
+    # a via row along x on a device's terminal strip, every level with the
+    # cuts that the current needs and pads no taller than the strip; a
+    # row given the strip's length fills it, so that the strip's current
+    # passes straight up; returns the half length of its longest pad
+    def row_feed(x, y, from, to, current, length: 0.0)
+      first = METALS.index(from)
+      last = METALS.index(to)
+      raise "#{@name}: bad row #{from} to #{to}" unless first && last && first < last
+      (first...last).map do |level|
+        cut = CUTS[level]
+        raise "#{@name}: a row stops below TopVia1, not at #{cut}" if cut.start_with?("Top")
+        pitch = CUT_SIZE[cut] + CUT_SPACE[cut]
+        fitting = ((length - 0.1 + CUT_SPACE[cut]) / pitch + 1e-9).floor
+        cuts = [Knit.cuts_for(cut, current), fitting].max
+        stack(x, y, METALS[level], METALS[level + 1], cuts, 1, tight: true)
+        (CUT_SIZE[cut] * cuts + CUT_SPACE[cut] * (cuts - 1)) / 2.0 + 0.05
+      end.max
+    end
+
     # a pad at least as wide as the metal's minimum, and 0.4 um on lower metals
     def pad(metal, x, y, width, height)
       least = [MIN_WIDTH[metal], 0.4].max
@@ -484,6 +503,13 @@ module Knit
     def vcc_tap(x, y, current:)
       raise "#{@name}: VCC tap at y=#{y} is not under the rail" unless y - 1.0 >= VCC_RAIL[0] && y + 1.0 <= VCC_RAIL[1]
       feed(x, y, "Metal1", "TopMetal2", current)
+    end
+
+    # a stack from a metal above Metal1 up to the VCC rail, under the rail,
+    # for a current
+    def vcc_feed(x, y, from, current:)
+      raise "#{@name}: VCC feed at y=#{y} is not under the rail" unless y - 1.0 >= VCC_RAIL[0] && y + 1.0 <= VCC_RAIL[1]
+      feed(x, y, from, "TopMetal2", current)
     end
 
     # a stack from Metal1 up to the VEE rail, over the rail, for a current
