@@ -70,28 +70,30 @@ s.line_input("A", follow1_p, follow1_n)
 # Collector bars
 
 # A current leaves or enters a collector strip through a via row onto a
-# Metal2 bar, which stays clear of the emitter stripe below the strip. A
-# diode's base comes up a side lane onto the bar's far end.
-collector_bar = lambda do |device, current, side = nil|
+# bar. A Metal2 bar stays clear of the emitter stripe below the strip, and
+# a Metal3 bar lies on the row, which keeps Metal2 low where a track passes
+# above the device. A diode's base comes up a side lane onto the bar.
+collector_bar = lambda do |device, current, side = nil, metal: "Metal2"|
   x = device.collector.center.x
-  half = s.row_feed(x, device.collector.center.y, "Metal1", "Metal2", current, length: device.collector.width)
-  y = device.emitter.top + clear + Knit.width_for("Metal2", current) / 2.0
+  y = device.collector.center.y
+  half = s.row_feed(x, y, "Metal1", metal, current, length: device.collector.width)
+  y = device.emitter.top + clear + Knit.width_for(metal, current) / 2.0 if metal == "Metal2"
   ends = [x - half, x + half]
   if side
     s.run(device.base, side)
     s.conductor("Metal1", bias, [side, device.base.bottom], [side, y])
-    s.feed(side, y, "Metal1", "Metal2", bias)
+    s.feed(side, y, "Metal1", metal, bias)
     ends += [side - 0.2, side + 0.2]
   end
-  s.conductor("Metal2", current, [ends.min, y], [ends.max, y])
-  [x, y, half]
+  s.conductor(metal, current, [ends.min, y], [ends.max, y])
+  [x, y]
 end
 
 # Diode columns
 
 # each column from the top: a lane from the upper row lands on the first
-# device's bar through a Via2 row; each emitter comes down on Metal2 onto
-# the bar of the device below
+# device's Metal3 bar; each emitter comes down on Metal2 onto the bar of
+# the device below
 columns = {
   first_p => [[shift1a_p, -1.6], [shift1b_p, -1.6], [tail1_p, nil]],
   out_p => [[shift2_p, 1.6], [tail2_p, nil]],
@@ -102,13 +104,12 @@ landing = {}
 columns.each do |column, devices|
   above = nil
   devices.each do |device, offset|
-    x, y, half = collector_bar.call(device, follower, offset && device.x + offset)
+    side = offset && device.x + offset
     if above
+      x, y = collector_bar.call(device, follower, side)
       s.conductor("Metal2", follower, [x, above.emitter.bottom + 0.1], [x, y])
     else
-      s.row_feed(x, y, "Metal2", "Metal3", follower, length: device.collector.width)
-      s.conductor("Metal3", follower, [x - half, y], [x + half, y])
-      landing[column] = y
+      _, landing[column] = collector_bar.call(device, follower, side, metal: "Metal3")
     end
     above = device
   end
@@ -148,11 +149,8 @@ s.conductor("Metal2", shared, [x, y], [x, feed_y + Knit.width_for("Metal2", shar
 s.vcc_feed(x, feed_y, "Metal2", current: shared)
 [[collector.x, follow2_p], [collector.x + Knit::NPN_PITCH, follow2_n]].each do |emitter_x, second|
   s.feed(emitter_x, shared_y, "Metal2", "Metal3", follower)
-  strip_x = second.collector.center.x
-  strip_y = second.collector.center.y
-  half = s.row_feed(strip_x, strip_y, "Metal1", "Metal3", follower, length: second.collector.width)
-  far = strip_x < emitter_x ? strip_x - half : strip_x + half
-  s.conductor("Metal3", follower, [emitter_x, shared_y], [emitter_x, strip_y], [far, strip_y])
+  strip_x, strip_y = collector_bar.call(second, follower, metal: "Metal3")
+  s.conductor("Metal3", follower, [emitter_x, shared_y], [emitter_x, strip_y], [strip_x, strip_y])
 end
 
 # Outputs Y and Y_N
