@@ -22,8 +22,9 @@ shared = 2.0 * margin
 # base currents, a few uA, and the ring, which carries none
 bias = 0.1
 
-# Metal2 kept from an emitter stripe, which the PCell draws
-clear = 0.21
+# Metal2 kept from an emitter stripe, which the PCell draws, at the space
+# beside a wide line
+clear = Knit::WIDE_SPACE["Metal2"]
 
 # Columns
 
@@ -65,7 +66,7 @@ tail_res1_n = s.rppd("XRTAIL1_N", 1.0, 1.0, 40.0, 1.6)
 
 # Input lines A and A_N on track pair 0
 
-s.line_input("A", follow1_p, follow1_n)
+s.line_input("A", follow1_p, follow1_n, x: [3.35, 10.94])
 
 # Collector bars
 
@@ -156,7 +157,7 @@ end
 # Outputs Y and Y_N
 
 # Metal4 pins above the tracks, off every line track, on the column lanes
-pin_y = 36.3
+pin_y = Knit::TRACKS[0][0] + Knit::TRACK_WIDTH / 2.0 + 0.8
 [["Y", out_p], ["Y_N", out_n]].each do |name, x|
   s.stack(x, pin_y, "Metal3", "Metal4")
   s.column_pin(name, pin_y)
