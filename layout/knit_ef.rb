@@ -13,8 +13,8 @@ row2 = row1 + Knit::ROW_PITCH
 # Currents
 
 # each tail and follower carries 1 mA and the collector diode both
-# followers' 2 mA; wires and vias are drawn for a quarter more, so that
-# each stays near 0.8 of its limit at the corners
+# followers' 2 mA; wires and vias are drawn for a quarter more, which
+# covers the 10 % that a tail may be off and leaves a margin
 margin = 1.25
 follower = 1.0 * margin
 shared = 2.0 * margin
@@ -128,7 +128,7 @@ feed_y = 43.5
 # first followers: collector up to VCC, emitter down its column; the
 # second follower's base joins the column lane
 [[follow1_p, follow2_p, first_p], [follow1_n, follow2_n, first_n]].each do |first, second, column|
-  x, y, = collector_bar.call(first, follower)
+  x, y = collector_bar.call(first, follower)
   s.conductor("Metal2", follower, [x, y], [x, feed_y + Knit.width_for("Metal2", follower) / 2.0])
   s.vcc_feed(x, feed_y, "Metal2", current: follower)
   s.feed(first.x, emitter_y, "Metal2", "Metal3", follower)
@@ -145,7 +145,7 @@ end
 
 # collector diode: collector and base up to VCC, one emitter array for
 # each second follower's collector
-x, y, = collector_bar.call(collector, shared, collector.x - 1.6)
+x, y = collector_bar.call(collector, shared, collector.x - 1.6)
 s.conductor("Metal2", shared, [x, y], [x, feed_y + Knit.width_for("Metal2", shared) / 2.0])
 s.vcc_feed(x, feed_y, "Metal2", current: shared)
 [[collector.x, follow2_p], [collector.x + Knit::NPN_PITCH, follow2_n]].each do |emitter_x, second|
