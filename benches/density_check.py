@@ -34,9 +34,6 @@ SUBSTRATE_MA = 1e-3
 # a net's terminal currents must add up to within this, in mA
 BALANCE_MA = 1e-3
 
-# how far apart the via arrays and terminals of a pad may reach, in um,
-# for its current to count as passing straight up
-STACK_REACH = 0.3
 
 
 class CheckError(Exception):
@@ -57,6 +54,7 @@ class Limits:
     npn_ma_per_emitter: float
     allowance: float
     rated_c: float
+    stack_reach: float
 
     def capacity(self, metal, width):
         """Current in mA that a wire of this width in um may carry."""
@@ -73,7 +71,7 @@ def read_limits(path=LIMIT_FILE):
                   for name in METALS}
         cuts = {name: float(data["cuts"][name]) for name in ["Cont"] + CUTS}
         return Limits(metals, cuts, float(data["rppd_ma_per_um"]), float(data["npn13G2_ma_per_emitter"]),
-                      1.0 + float(data["allowance_pct"]) / 100.0, float(data["rated_c"]))
+                      1.0 + float(data["allowance_pct"]) / 100.0, float(data["rated_c"]), float(data["stack_reach_um"]))
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CheckError(f"{path}: cannot read the limits ({error!r})")
 
@@ -833,7 +831,7 @@ def judge(layout, graph, devices, states, indices, limits, dbu):
         if current <= 0.0:
             continue
         footprints = [box for _, _, box in graph.attachments[node]]
-        if footprints and stacked(footprints, round(STACK_REACH / dbu)):
+        if footprints and stacked(footprints, round(limits.stack_reach / dbu)):
             continue
         width = narrowest(db.Region(polygon), dbu)
         items.append(Item("metal", where(metal, polygon.bbox(), dbu) + f", {width:.2f} um wide", current,

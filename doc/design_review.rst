@@ -11,8 +11,9 @@ R13 to R15 come from a second review of the plan, filed as cases. Each case
 was run in the shortest form that shows it. The scripts, the deck and what
 they printed are in ``doc/review/``. R16 to R24 come from a review of the
 specification as amended by R13 to R15 and by the first two slices. R25 to
-R30 come from a review of the first landing, and R31 to R40 from a reading
-of the port rules that answer R27.
+R30 come from a review of the first landing, R31 to R40 from a reading
+of the port rules that answer R27, and R41 to R57 from the work on current
+density and wiring resistance.
 
 ``make review`` runs every study there again through
 ``doc/review/run_all.sh`` and rewrites each output file from what the study
@@ -530,3 +531,193 @@ Both halves of a pair carry the same Metal2 through a turn. Metal4 crosses a
 shared VCC edge inside frame-only slices with nothing in its way. No line is
 tapped twice, and the port names of ``layout/ports.json`` agree with the
 slice table.
+
+
+Findings on current density and resistance
+------------------------------------------
+
+R41 to R45 are the cases that a review of the first landing filed on
+current density and wiring resistance. R46 to R57 come from a review of the
+current-density method and of the frame change that answer them, which saw
+only the requirement, the method and the plan. It built the kit's npn13G2,
+rppd and rsil PCells to measure their terminal metal, and ran no
+simulation. Figures of the slices below are from ``signoff run
+signoff/knit.toml`` on the RC netlists, at tt, ss and ff in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or why none
+     - Covered by
+   * - R41
+     - blocker
+     - knit_buf's tail emitter reached XRTAIL through one Via1 carrying
+       3 mA against 0.4 mA a cut. At 9 ohm typical it was most of the 12 to
+       14 ohm between the tail's emitter and its resistor, so ``buf_tail``
+       read 13 to 14 % on an RC netlist while the capacitance-only netlist
+       read 1.3 %.
+     - Every collector strip and resistor head of knit_buf carries a via
+       array that spans it, the 3 mA emitter stripes carry Metal2 plates,
+       and each resistor end reaches its rail on a feed of its own. XRTAIL
+       is rppd 3.5 um by 1.21 um, 110 ohm as before. ``buf_tail`` reads
+       3.53, 4.85 and 2.67 %, and ``buf_swing`` 575.2, 604.6 and
+       538.7 mVppd.
+     - ``buf_density`` and ``buf_tail`` on the RC netlist.
+   * - R42
+     - blocker
+     - RL was rppd 2 um wide and carried 3 mA, 1.5 mA per um against 1.2.
+       knit_buf's follower resistors were 0.5 um wide at about 1 mA. The
+       line connections were 0.4 um Metal1 lanes and single-cut stacks at
+       3 mA, each line pin landed on one Via2, and the 0.8 um tracks
+       carried 1.6 mA.
+     - RL is rppd 3.0 um by 0.885 um, 99.73 ohm against 99.62 ohm for the
+       old one at tt (``doc/review/line_load/output.txt``), held once in
+       ``layout/frame.json``. Each RL head carries a row of 9 Via1 cuts,
+       its VCC end has its own feed into the rail, and the line end reaches
+       its track on Metal2. The tracks are 1.8 um wide (3.6 mA), and a
+       driving collector leaves through a row of 9 cuts to a Metal3 plate.
+       knit_buf's follower resistors are rppd 1.4 um by 17.28 um, the same
+       3.26 kohm, rated 1.68 mA.
+     - ``ef_density`` and ``buf_density``, ``tests/test_line_load.py``.
+   * - R43
+     - blocker
+     - Nothing checked current density: neither the kit's DRC nor
+       ``signoff`` does.
+     - ``benches/density_check.py`` reads the slice's GDS with KLayout and
+       every terminal current of an operating-point run of the RC netlist
+       in each settled state, and bounds every polygon, via array, rppd and
+       npn13G2 by the method of doc/spec.rst. The limits live once in
+       ``layout/density.json``. The frame library draws wires and stacks
+       from their current (``conductor``, ``feed``, ``width_for``,
+       ``cuts_for``). Rows ``NAME_density`` run at every corner, and the
+       unbuilt slices' rows stand in ``signoff/pending``. ef_density reads
+       0.917, 0.918 and 0.917,
+       buf_density 0.917, 0.918 and 0.917. The largest share lies on the
+       line path, RL at 3.30 mA of 3.6.
+     - ``NAME_density`` rows, ``tests/test_density_check.py``, and the
+       hand checks of XRLOAD_P's current and XQTAIL's rise there.
+   * - R44
+     - serious
+     - Resistance was missing from what signed off: ``parasitics`` was the
+       default "c".
+     - ``parasitics = "rc"`` for every slice. Magic gives no resistance to
+       a net that joins only npn13G2 terminals, and doc/spec.rst says so; a
+       klayout-pex extraction closes that gap for the final selector.
+     - Every row of ``signoff/knit.toml``.
+   * - R45
+     - serious
+     - A cut is 5 to 20 ohm, so one cut more or fewer on one half of a pair
+       moves its delay.
+     - Both halves of every differential path carry the same via arrays.
+       The check counts pairs whose halves differ, and the pair-balance
+       check counts series resistance once it exists.
+     - ``NAME_via_pairs`` rows at 0 for knit_ef and knit_buf,
+       ``plan:check:pair_balance``, pending.
+   * - R46
+     - blocker
+     - A 1.6 um track carries 3.2 mA and a 2.5 um RL 3.0 mA, while a line
+       carries its driver's tail, which the tail rows let run 10 % high,
+       plus a base stage's keep-alive current and knit_ckbuf's offset
+       current.
+     - The check raises every current by the tails' 10 % allowance
+       (``allowance_pct`` in ``layout/density.json``). The frame library
+       refuses tracks or an RL that carry less than the line current with
+       that allowance, 3.3 mA, and draws both for 3.6 mA, which leaves
+       0.3 mA for keep-alive and offset currents.
+     - ``tests/test_line_load.py``, ``tests/test_density_check.py``, and
+       the density rows of knit_ckbuf and of the slices with keep-alive,
+       pending.
+   * - R47
+     - blocker
+     - The check left the PCells' own metal out, so 3 mA could run along
+       an Nx = 1 collector strip, 0.24 um of Metal1 rated 0.36 mA, from a
+       lane joined at its end.
+     - The check measures every merged polygon with the PCells' strips in
+       it. A device's current leaves its strip through a via row that
+       spans the strip, so the pad passes current straight up. Line-driving
+       base stages are Nx = 2, whose strip holds 9 cuts.
+     - ``tests/test_density_check.py``: a narrow joint fails, a row
+       under half a strip is no stack.
+   * - R48
+     - serious
+     - The limits hold for 11 years at 105 C, and self-heating lifts a
+       tail about 13 K above a die at 100 C.
+     - The check reads each npn13G2's rise from its thermal node and the
+       rows ``NAME_junction`` hold the hottest junction to 105 C. They miss
+       at ss, where ef_junction reads 113.2 C, because the ss corner sets
+       the die, not the junction, to the top of the range.
+     - ``ef_junction`` and ``buf_junction``, pending until the stack table
+       sets the hot corner; the rise's hand check in
+       ``tests/test_density_check.py``.
+   * - R49
+     - serious
+     - The PCell's own emitter array of 8 Via1 cuts carries 3.2 mA, less
+       than the 3.5 mA per emitter that rates the device, and rsil had no
+       rating.
+     - The PCells' own Via1 cuts count as via arrays. A device cell that
+       the check does not know fails it.
+     - ``tests/test_density_check.py``.
+   * - R50
+     - serious
+     - A track that passes a slice carries a line that no device of that
+       slice drives, so a slice alone sees no current on it.
+     - The check fails a net with pins on more than one shape until it
+       learns to bound a pass-through, and the frame rates the tracks for
+       the line current. A density run of a whole row waits for knit_row5.
+     - ``plan:cell:knit_row5`` and ``ser4_density``, pending.
+   * - R51
+     - serious
+     - Nothing rated a row's rails: by the review's count knit_ser4 draws
+       about 145 mA, more than an 8 um TopMetal1 rail carries, 120 mA.
+     - doc/spec.rst gives what each rail and track carries, generated from
+       ``layout/frame.json`` and ``layout/density.json``. Summing a row's
+       supply currents waits for the tiler.
+     - ``plan:check:row_rail_current`` and ``ser4_density``, pending.
+   * - R52
+     - serious
+     - An operating point can settle with a latch's hold pair balanced, so
+       its wiring is judged at half its current.
+     - A slice that stores a value is judged in each value, set by its
+       static bench in a settled window of its own.
+     - The density rows of knit_latch, knit_div2 and knit_reg4, pending.
+   * - R53
+     - serious
+     - A pad with via arrays along the two arms of an L passed as a stack
+       because the arrays shared a corner, while 2.6 mA ran along a 0.3 um
+       arm.
+     - A pad passes current straight up only when each via array and
+       terminal lies within every other one grown by 0.3 um.
+     - ``tests/test_density_check.py``.
+   * - R54
+     - serious
+     - Halves drawn from their own currents can get different arrays, and a
+       crossed pair hops layers on one half only.
+     - Both halves are drawn by the same code at the larger current, and
+       the check counts pairs whose halves have different via arrays.
+     - ``NAME_via_pairs`` rows, ``tests/test_density_check.py``.
+   * - R55
+     - serious
+     - knit_term50 has no device, so its current is whatever the bench
+       draws, and an off-chip input at the line's levels puts 6 mA on its
+       pad wiring.
+     - knit_term50's section states the largest DC current per side of an
+       off-chip input, and its bench drives that.
+     - ``term50_density``, pending.
+   * - R56
+     - minor
+     - Nobody rated the VBT track, and a Metal3 track between the lower row
+       and the signal tracks would block the lanes between them.
+     - VBT lies at y 3.86, below the lower device row, and carries 1.6 mA
+       by the generated table, against the review's estimate of 0.44 mA of
+       base current in knit_ser4. Its drop along a row bears on the macro's tail error.
+     - ``ser4_tail``, pending.
+   * - R57
+     - minor
+     - Taking the PCells' shapes out of a polygon left slivers 0.07 um wide
+       beside a sound lead.
+     - The width is taken on the merged polygon.
+     - ``tests/test_density_check.py``.

@@ -368,8 +368,8 @@ same two polygons into one via array, and finds each kit device by its
 PCell. It runs the cell's static bench on the extracted RC netlist with a
 0 V source in series with every device terminal, and takes every terminal
 current in each settled state that the bench measures. The tail rows allow
-a tail 10 % off its design value, so the check raises every current by
-that allowance before it judges it. It matches the layout's devices to the
+a tail to run off its design value, so the check raises every current by
+that allowance, given in the last table above, before it judges it. It matches the layout's devices to the
 netlist's with KLayout's netlist comparer, and fails if they differ.
 
 .. list-table:: How the check bounds each item
@@ -384,8 +384,8 @@ netlist's with KLayout's netlist comparer, and fails if they differ.
      - half the sum of the currents that enter it through its via arrays,
        device terminals and pins, against its narrowest width, the PCell's
        own strips included. A pad whose via arrays and terminals each lie
-       within every other one grown by 0.3 um passes current straight up
-       and has no width limit
+       within every other one grown by the stack reach passes current
+       straight up and has no width limit
    * - rppd
      - its terminal current, against its drawn width
    * - npn13G2
@@ -428,7 +428,7 @@ What the check leaves out, and why it stays on the safe side:
   through a feed of its own.
 - The limits hold for 11 years at 105 C. The check reads each npn13G2's
   rise above the die from its thermal node, and the rows ``NAME_junction``
-  hold the hottest junction to 105 C, because the wiring on a device runs
+  hold the hottest junction to that temperature, because the wiring on a device runs
   at its temperature.
 
 ``tests/test_density_check.py`` holds the check to a via, a metal width and

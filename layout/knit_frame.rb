@@ -91,13 +91,14 @@ module Knit
   # Metal2 to Metal5 space beside a line wider than 0.39 um (Mn.e)
   WIDE_SPACE = { "Metal2" => 0.24, "Metal3" => 0.24, "Metal4" => 0.24, "Metal5" => 0.24 }
 
-  # how far a row of cuts may reach past the terminal metal it stands on,
-  # for the current to pass straight up into it
-  STACK_REACH = 0.3
 
   # DC current limits of the process specification, in mA, shared with the
   # current-density check benches/density_check.py
   DENSITY = JSON.parse(File.read(File.join(__dir__, "density.json")))
+
+  # how far a row of cuts may reach past the terminal metal it stands on,
+  # for the current to pass straight up into it
+  STACK_REACH = DENSITY["stack_reach_um"]
 
   # the current that a wire of this width may carry
   def self.capacity(metal, width)
