@@ -12,7 +12,7 @@ was run in the shortest form that shows it. The scripts, the deck and what
 they printed are in ``doc/review/``. R16 to R24 come from a review of the
 specification as amended by R13 to R15 and by the first two slices. R25 to
 R30 come from a review of the first landing, R31 to R40 from a reading
-of the port rules that answer R27, and R41 to R57 from the work on current
+of the port rules that answer R27, and R41 to R58 from the work on current
 density and wiring resistance.
 
 ``make review`` runs every study there again through
@@ -537,7 +537,8 @@ Findings on current density and resistance
 ------------------------------------------
 
 R41 to R45 are the cases that a review of the first landing filed on
-current density and wiring resistance. R46 to R57 come from a review of the
+current density and wiring resistance. R58 came up in the frame arrays'
+first RC run. R46 to R57 come from a review of the
 current-density method and of the frame change that answer them, which saw
 only the requirement, the method and the plan. It built the kit's npn13G2,
 rppd and rsil PCells to measure their terminal metal, and ran no
@@ -721,3 +722,18 @@ signoff/knit.toml`` on the RC netlists, at tt, ss and ff in that order.
        beside a sound lead.
      - The width is taken on the merged polygon.
      - ``tests/test_density_check.py``.
+   * - R58
+     - serious
+     - With resistance, the frame arrays whose rows keep their own VEE rails
+       feed the second row's supply through the ring's Metal1 and the
+       substrate ties, since nothing joins the rails. At ff its swing reads
+       487.3 mVppd against 570.3 for the first row, and 473.0 against 536.9
+       in the shifted rows, while the rows that share one VEE rail read
+       570.1 both (``doc/review/rail_join/output.txt``).
+     - The arrays with devices sign off on RC netlists like the slices, and
+       both rows stay open until the tiler draws the straps of R39. Joining
+       every VEE piece gives 588.2 mVppd in every row of the first two
+       arrays and 555.1 in the shifted ones; the 18 mV above 570.1 is the
+       slices' own VEE wiring.
+     - ``frame:spec:vcc_rows_swing`` and ``frame:spec:shifted_rows_swing``,
+       pending with ``plan:check:ser4_straps``.

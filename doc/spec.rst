@@ -678,7 +678,10 @@ built yet stands in ``signoff/pending`` with its reason.
 corners. ``benches/rows_static.sp`` drives each row of the three arrays with
 devices as ``benches/buf_static.sp`` drives knit_buf, and the rows of
 ``signoff/frame.limits.toml`` hold the swing of every row to the swing limit
-of a lone slice.
+of a lone slice. The arrays with devices sign off on RC netlists too. Where
+two rows keep their own VEE rails, nothing in the array joins them, so on
+that netlist the second row draws its supply through the ring and its swing
+stays open in ``signoff/pending`` until the tiler draws the straps.
 
 There are three corners. tt is typical. ss has the slow HBT, resistor and
 capacitor models, 100 C and VEE 3 % low. ff has the fast models, 0 C and VEE

@@ -79,6 +79,7 @@ study timeline specification/output/timeline.out sh "$spec/run.sh" timeline.py
 study mismatch_area mismatch/output.txt "$PYTHON" "$review/mismatch/mismatch_area.py"
 study termination termination/output.txt sh "$review/termination/run.sh"
 study line_load line_load/output.txt sh "$review/line_load/run.sh"
+study rail_join rail_join/output.txt sh "$review/rail_join/run.sh"
 wait
 
 # Estimate from the chain run just written
