@@ -380,6 +380,7 @@ class Layout:
     devices: list
     pins: list
     loose_contacts: int
+    dbu: float
 
 
 def layer_of(layout, name, purpose="drawing"):
@@ -428,7 +429,7 @@ def read_layout(path, cell_name):
             inside = [p for p in shapes.each() if p.inside(point)]
             if inside:
                 pins.append((text.text.string, metal, inside[0]))
-    return Layout(polygons, cuts, devices, pins, loose.count())
+    return Layout(polygons, cuts, devices, pins, loose.count(), layout.dbu)
 
 
 def read_device(layout, cell, transformation):
@@ -819,8 +820,9 @@ def components_of(members, edges, start):
     return seen
 
 
-def judge(layout, graph, devices, states, indices, limits, dbu):
+def judge(layout, graph, devices, states, indices, limits):
     """Every item with its largest current and its limit."""
+    dbu = layout.dbu
     rails = {node for name, node, _ in graph.pins if name in RAILS}
     node_current, array_current = flows(graph, rails, indices, states)
     items = []
@@ -922,7 +924,7 @@ def main(arguments):
         states = with_allowance(states, limits)
         pairs, net_of, net_pairs = match_devices(cell, layout, graph, devices)
         indices = terminal_indices(layout, graph, devices, pairs, net_of, net_pairs)
-        items = judge(layout, graph, devices, states, indices, limits, 0.001)
+        items = judge(layout, graph, devices, states, indices, limits)
         unequal = unequal_pairs(graph, net_of, net_pairs)
     except CheckError as error:
         fail(f"{cell}: {error}")

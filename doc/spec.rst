@@ -350,7 +350,10 @@ take the current of their tap. TopVia2 stays a single cut, which carries
 draws a stack with the same array of cuts on every level up to Via4, for a
 device strip or a resistor head: its arrays reach no more than
 ``STACK_REACH`` past each other and past the terminal metal, so the check
-takes each of its pads as a stack and no pad as a wire. A strip or head
+takes each of its pads as a stack and no pad as a wire.
+``Slice#strip_feed(strip, from, to, current)`` lays such a stack along a
+whole device strip, and ``line_input`` and ``line_output`` draw a line's
+load and its driver from the line current. A strip or head
 too short for the cuts that the current needs is a case for a wider
 device. Current leaves a device through a via row on its own terminal metal
 and travels on Metal2 and above, where a micrometre carries twice what it

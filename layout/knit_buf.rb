@@ -26,31 +26,14 @@ PITCH = Knit::CUT_SIZE["Via1"] + Knit::CUT_SPACE["Via1"]
 
 WIDE_SPACE = Knit::WIDE_SPACE["Metal2"]
 
-# a point on the 5 nm drawing grid
-def snap(value)
-  (value / 0.005).round * 0.005
-end
-
 # the centre of a box, on the grid
 def centre(box)
-  [snap(box.center.x), snap(box.center.y)]
+  [Knit.snap(box.center.x), Knit.snap(box.center.y)]
 end
 
 # the reach of the pads of a cut row centred on a strip
 def row_reach
   Knit::CUT_SIZE["Via1"] / 2.0 + 0.01
-end
-
-# the most Via1 to Via4 cuts in a row along a strip, with the endcap
-def along(length)
-  ((length - 0.1 - Knit::CUT_SIZE["Via1"]) / PITCH + 1e-9).floor + 1
-end
-
-# a nested feed on a device strip: rows that run the strip's length, the
-# second one a pitch beyond the strip on the side `toward`
-def strip_feed(s, strip, from, to, current, rows: 1, toward: 1)
-  y = strip.center.y + toward * PITCH * (rows - 1) / 2.0
-  s.nested_feed(snap(strip.center.x), snap(y), from, to, current, columns: along(strip.width), rows: rows)
 end
 
 # a nested feed on an rppd head, its cuts clear of the body: `inward`
@@ -64,7 +47,7 @@ def head_feed(s, head, inward, from, to, current, across:, deep: 2)
   middle = body - (dx + dy) * (clear + PITCH * (deep - 1) / 2.0)
   columns, rows = dx != 0 ? [deep, across] : [across, deep]
   x, y = dx != 0 ? [middle, head.center.y] : [head.center.x, middle]
-  s.nested_feed(snap(x), snap(y), from, to, current, columns: columns, rows: rows)
+  s.nested_feed(Knit.snap(x), Knit.snap(y), from, to, current, columns: columns, rows: rows)
 end
 
 # a Metal2 plate over an emitter stripe, as tall as the current needs,
@@ -117,10 +100,10 @@ a_y, an_y = s.line_input("A", follow_p, follow_n, x: [3.35, 21.5])
 # The arrays at both ends of XRTAIL take every cut that fits along its
 # heads, since at 5 to 20 ohm a cut they sit in series with its 110 ohm
 # and set the tail current.
-head_cuts = along(tail_res.width - 0.04 + 2 * Knit::STACK_REACH)
+head_cuts = Knit.cuts_along(tail_res.width - 0.04 + 2 * Knit::STACK_REACH)
 
 # tail emitter on a Metal2 plate out to the right, down onto XRTAIL
-degen_x = snap(tail_res.x + tail_res.width / 2.0)
+degen_x = Knit.snap(tail_res.x + tail_res.width / 2.0)
 head = head_feed(s, tail_res.top, [0, -1], "Metal1", "Metal2", tail_current, across: head_cuts)
 plate_top = tail.emitter.top
 plate_height = Knit.width_for("Metal2", tail_current)
@@ -131,7 +114,7 @@ s.rect("Metal2", head.left, head.bottom, head.right, plate_top)
 head_feed(s, tail_res.bottom, [0, 1], "Metal1", "TopMetal1", tail_current, across: head_cuts)
 
 # diode emitter on a Metal2 plate, straight down onto the tail's collector
-row = strip_feed(s, tail.collector, "Metal1", "Metal2", tail_current)
+row = s.strip_feed(tail.collector, "Metal1", "Metal2", tail_current)
 stripe_plate(s, diode.emitter, tail_current, top: diode.collector.center.y - row_reach - WIDE_SPACE)
 s.rect("Metal2", row.left, row.bottom, row.right, diode.emitter.bottom)
 
@@ -151,14 +134,14 @@ emitters = [switch_p, switch_n].map do |device|
   stripe_plate(s, device.emitter, tail_current, top: common_top)
   centre(device.emitter).tap { |x, y| s.feed(x, y, "Metal2", "Metal3", tail_current) }
 end
-diode_row = strip_feed(s, diode.collector, "Metal1", "Metal3", tail_current)
+diode_row = s.strip_feed(diode.collector, "Metal1", "Metal3", tail_current)
 left_x = emitters[0][0] - [common_height, feed_pad("Via2", tail_current)[0]].max / 2.0
 s.rect("Metal3", left_x, common_top - common_height, diode_row.right, common_top)
 s.rect("Metal3", diode_row.left, common_top - common_height, diode_row.right, diode_row.top)
 
 # diode base on its own small stack into COMMON
 base_x = diode.left_edge - 0.55
-common_y = snap(common_top - common_height / 2.0)
+common_y = Knit.snap(common_top - common_height / 2.0)
 s.run(diode.base, base_x - 0.2)
 s.wire("Metal1", 0.4, [base_x, diode.base.center.y], [base_x, common_y])
 s.stack(base_x, common_y, "Metal1", "Metal3")
@@ -171,7 +154,7 @@ s.stack(base_x, common_y, "Metal1", "Metal3")
   emitter = centre(device.emitter)
   pad = s.nested_feed(*emitter, "Metal2", "Metal4", follower_current, columns: 3, rows: 2)
   end_box = head_feed(s, resistor.right, [-1, 0], "Metal1", "Metal4", follower_current, across: 3)
-  end_y = snap(end_box.center.y)
+  end_y = Knit.snap(end_box.center.y)
   width = [Knit.width_for("Metal4", follower_current), end_box.height, pad.width].max
   s.wire("Metal4", width, [emitter[0], pad.top], [emitter[0], end_y], [end_box.right, end_y])
 end
@@ -187,7 +170,7 @@ end
 
 # both collectors leave through two cut rows along their strips
 cascode_width = Knit.width_for("Metal3", tail_current)
-collectors = [switch_p, switch_n].map { |device| strip_feed(s, device.collector, "Metal1", "Metal3", tail_current, rows: 2) }
+collectors = [switch_p, switch_n].map { |device| s.strip_feed(device.collector, "Metal1", "Metal3", tail_current, rows: 2) }
 landing_y = collectors[0].bottom + cascode_width / 2.0
 
 # both base-stage emitters take Metal3 down through the same array, on
@@ -214,26 +197,10 @@ s.conductor("Metal3", tail_current, [row.left, landing_y], [up_x, landing_y], [u
 
 # Outputs Y and Y_N on track pair 0
 
-# both collectors leave through one row of cuts along their strips, the
-# most a strip holds, which keeps Y_N's Metal2 clear of the Y track below;
-# up to Metal4, and down onto their tracks through as many rows as a track
-# holds
-track_rows = [((Knit::TRACK_WIDTH - 0.02 - Knit::CUT_SIZE["Via2"]) / PITCH + 1e-9).floor + 1, 3].min
-track_columns = (Knit.cuts_for("Via2", tail_current).to_f / track_rows).ceil
-[["Y", base_p], ["Y_N", base_n]].each do |name, device|
-  strip = strip_feed(s, device.collector, "Metal1", "Metal4", Knit::RATED_LINE_CURRENT)
-  x = snap(strip.center.x)
-  _, entry, side = s.port_plan(name)
-  y = Knit::TRACKS[entry["pair"]][side == :p ? 0 : 1]
-  track = s.nested_feed(x, y, "Metal2", "Metal4", tail_current, columns: track_columns, rows: track_rows)
-  s.line_port(name, track.left)
-
-  # the plate runs at least as far as it is wide, since the check takes a
-  # short plate's length for its width
-  least = Knit.width_for("Metal4", tail_current)
-  width = [least, strip.width, track.width].max
-  s.wire("Metal4", width, [x, [strip.top, track.bottom + least].max], [x, track.bottom])
-end
+# both drivers leave through the frame library's line output, which keeps
+# Y_N's Metal2 clear of the Y track below
+s.line_output("Y", base_p, tail_current)
+s.line_output("Y_N", base_n, tail_current)
 
 # Base-stage bias BIAS
 
@@ -260,7 +227,7 @@ s.stack(join_x, bias_y, "Metal1", "Metal2")
 # VCC: follower collectors through a cut row up to Metal2, and up to the
 # rail each on its own feed; the divider top straight into the rail
 [follow_p, follow_n].each do |device|
-  row = strip_feed(s, device.collector, "Metal1", "Metal2", follower_current)
+  row = s.strip_feed(device.collector, "Metal1", "Metal2", follower_current)
   tap_y = Knit::VCC_RAIL[0] + 2.0
   tap = s.nested_feed(device.x, tap_y, "Metal2", "TopMetal2", follower_current, columns: 3, rows: 2)
   s.wire("Metal2", [row.width, tap.width, Knit.width_for("Metal2", follower_current)].max, [device.x, row.bottom],
@@ -276,7 +243,7 @@ end
 # VEE: the divider's far end down to the rail on Metal4, between the
 # follower resistors
 vee_x = bias_bottom.left.center.x
-vee_y = snap((follow_res_p.y + follow_res_p.width + follow_res_n.y) / 2.0)
+vee_y = Knit.snap((follow_res_p.y + follow_res_p.width + follow_res_n.y) / 2.0)
 s.feed(vee_x, bias_bottom.left.center.y, "Metal1", "Metal4", divider_current)
 s.conductor("Metal4", divider_current, [vee_x, bias_bottom.left.center.y], [vee_x, vee_y])
 s.feed(vee_x, vee_y, "Metal4", "TopMetal1", divider_current)

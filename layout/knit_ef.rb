@@ -75,9 +75,10 @@ s.line_input("A", follow1_p, follow1_n, x: [3.35, 10.94])
 # a Metal3 bar lies on the row, which keeps Metal2 low where a track passes
 # above the device. A diode's base comes up a side lane onto the bar.
 collector_bar = lambda do |device, current, side = nil, metal: "Metal2"|
-  x = device.collector.center.x
-  y = device.collector.center.y
-  half = s.row_feed(x, y, "Metal1", metal, current, length: device.collector.width)
+  row = s.strip_feed(device.collector, "Metal1", metal, current)
+  x = row.center.x
+  y = row.center.y
+  half = row.width / 2.0
   y = device.emitter.top + clear + Knit.width_for(metal, current) / 2.0 if metal == "Metal2"
   ends = [x - half, x + half]
   if side
@@ -130,7 +131,7 @@ feed_y = 43.5
 [[follow1_p, follow2_p, first_p], [follow1_n, follow2_n, first_n]].each do |first, second, column|
   x, y = collector_bar.call(first, follower)
   s.conductor("Metal2", follower, [x, y], [x, feed_y + Knit.width_for("Metal2", follower) / 2.0])
-  s.vcc_feed(x, feed_y, "Metal2", current: follower)
+  s.vcc_tap(x, feed_y, current: follower, from: "Metal2")
   s.feed(first.x, emitter_y, "Metal2", "Metal3", follower)
   s.conductor("Metal3", follower, [first.x, emitter_y], [column, emitter_y], [column, landing[column]])
   s.run(second.base, column)
@@ -147,7 +148,7 @@ end
 # each second follower's collector
 x, y = collector_bar.call(collector, shared, collector.x - 1.6)
 s.conductor("Metal2", shared, [x, y], [x, feed_y + Knit.width_for("Metal2", shared) / 2.0])
-s.vcc_feed(x, feed_y, "Metal2", current: shared)
+s.vcc_tap(x, feed_y, current: shared, from: "Metal2")
 [[collector.x, follow2_p], [collector.x + Knit::NPN_PITCH, follow2_n]].each do |emitter_x, second|
   s.feed(emitter_x, shared_y, "Metal2", "Metal3", follower)
   strip_x, strip_y = collector_bar.call(second, follower, metal: "Metal3")

@@ -91,7 +91,6 @@ module Knit
   # Metal2 to Metal5 space beside a line wider than 0.39 um (Mn.e)
   WIDE_SPACE = { "Metal2" => 0.24, "Metal3" => 0.24, "Metal4" => 0.24, "Metal5" => 0.24 }
 
-
   # DC current limits of the process specification, in mA, shared with the
   # current-density check benches/density_check.py
   DENSITY = JSON.parse(File.read(File.join(__dir__, "density.json")))
@@ -126,6 +125,17 @@ module Knit
   RATED_LINE_CURRENT = LINE_CURRENT * (1.0 + DENSITY["allowance_pct"] / 100.0)
   raise "frame.json: #{TRACK_WIDTH} um tracks carry #{capacity('Metal2', TRACK_WIDTH)} mA, not the line's #{RATED_LINE_CURRENT} mA" unless capacity("Metal2", TRACK_WIDTH) >= RATED_LINE_CURRENT - 1e-9
   raise "frame.json: RL #{LOAD_WIDTH} um wide carries #{DENSITY['rppd_ma_per_um'] * LOAD_WIDTH} mA, not the line's #{RATED_LINE_CURRENT} mA" unless DENSITY["rppd_ma_per_um"] * LOAD_WIDTH >= RATED_LINE_CURRENT - 1e-9
+
+  # a point on the 5 nm drawing grid
+  def self.snap(value)
+    (value / 0.005).round * 0.005
+  end
+
+  # the most Via1 to Via4 cuts in a row along a strip of this length, with
+  # the endcap at both ends
+  def self.cuts_along(length)
+    ((length - 0.1 - CUT_SIZE["Via1"]) / (CUT_SIZE["Via1"] + CUT_SPACE["Via1"]) + 1e-9).floor + 1
+  end
 
   # columns and rows of an array of n cuts, as square as it goes
   def self.array_for(cuts)
@@ -442,23 +452,13 @@ module Knit
       wire(metal, Knit.width_for(metal, current), *points)
     end
 
-    # a via row along x on a device's terminal strip, every level with the
-    # cuts that the current needs and pads no taller than the strip; a
-    # row given the strip's length fills it, so that the strip's current
-    # passes straight up; returns the half length of its longest pad
-    def row_feed(x, y, from, to, current, length: 0.0)
-      first = METALS.index(from)
-      last = METALS.index(to)
-      raise "#{@name}: bad row #{from} to #{to}" unless first && last && first < last
-      (first...last).map do |level|
-        cut = CUTS[level]
-        raise "#{@name}: a row stops below TopVia1, not at #{cut}" if cut.start_with?("Top")
-        pitch = CUT_SIZE[cut] + CUT_SPACE[cut]
-        fitting = ((length - 0.1 + CUT_SPACE[cut]) / pitch + 1e-9).floor
-        cuts = [Knit.cuts_for(cut, current), fitting].max
-        stack(x, y, METALS[level], METALS[level + 1], cuts, 1, tight: true)
-        (CUT_SIZE[cut] * cuts + CUT_SPACE[cut] * (cuts - 1)) / 2.0 + 0.05
-      end.max
+    # a nested feed on a device's terminal strip: rows of cuts that run the
+    # strip's length, the second one a pitch beyond the strip on the side
+    # `toward`; returns the box that the lowest pad covers
+    def strip_feed(strip, from, to, current, rows: 1, toward: 1)
+      pitch = CUT_SIZE["Via1"] + CUT_SPACE["Via1"]
+      y = strip.center.y + toward * pitch * (rows - 1) / 2.0
+      nested_feed(Knit.snap(strip.center.x), Knit.snap(y), from, to, current, columns: Knit.cuts_along(strip.width), rows: rows)
     end
 
     # a pad at least as wide as the metal's minimum, and 0.4 um on lower metals
@@ -549,7 +549,7 @@ module Knit
         line_end = head_block(load.bottom, -1)
         wire("Metal2", TRACK_WIDTH, [centre, line_end[1]], [centre, y])
         vcc_end = head_block(load.top, 1)
-        vcc_tap(centre, vcc_end[1] - feed_reach("Metal2", LINE_CURRENT), current: LINE_CURRENT, from: "Metal2")
+        vcc_tap(centre, vcc_end[1] - feed_reach("Metal2", RATED_LINE_CURRENT), current: RATED_LINE_CURRENT, from: "Metal2")
       end
       [p_y, n_y]
     end
@@ -561,42 +561,37 @@ module Knit
     # The row reaches no further than STACK_REACH past the head, so that
     # the current passes straight up.
     def head_block(head, direction)
-      cuts = Knit.array_for(Knit.cuts_for("Via1", LINE_CURRENT)).reduce(:*)
+      cuts = Knit.array_for(Knit.cuts_for("Via1", RATED_LINE_CURRENT)).reduce(:*)
       span = CUT_SIZE["Via1"] + (CUT_SIZE["Via1"] + CUT_SPACE["Via1"]) * (cuts - 1)
       raise "#{@name}: a row of #{cuts} cuts reaches more than #{STACK_REACH} um past a load head #{head.width} um wide" if (span - head.width).abs > 2 * STACK_REACH
       x = head.center.x
       y = head.center.y
-      stack(x, y, "Metal1", "Metal2", cuts, 1, tight: true)
+      nested_feed(x, y, "Metal1", "Metal2", RATED_LINE_CURRENT, columns: cuts, rows: 1)
       near = y - direction * 0.1
       far = near + direction * (TRACK_WIDTH + 0.2)
       rect("Metal2", x - span / 2.0 - 0.05, near, x + span / 2.0 + 0.05, far)
       [near, far]
     end
 
-    # a line output: the collector strip of the device that drives the line
-    # up to Metal3 on one row of cuts, as many as a feed of the line current
-    # holds, Metal3 as wide as the row down to the plan's track, and a feed
-    # onto the track, so that the two sides of a pair get the same arrays.
-    # The strip reaches no further than STACK_REACH past the row.
-    def line_output(name, device)
-      x = device.x + device.right / 2.0
-      strip = device.collector
-      strip_y = strip.center.y
-      cuts = CUTS[0, 2].map { |cut| Knit.array_for(Knit.cuts_for(cut, LINE_CURRENT)).reduce(:*) }.max
-      span = CUT_SIZE["Via1"] + (CUT_SIZE["Via1"] + CUT_SPACE["Via1"]) * (cuts - 1)
-      raise "#{@name}: #{cuts} cuts of #{name} do not fit on the collector of #{device.name}" if span + 0.1 > strip.width
-      raise "#{@name}: the collector of #{device.name} reaches more than #{STACK_REACH} um past the row of #{name}" if strip.width - span > 2 * STACK_REACH
-      reach = feed_reach("Metal2", LINE_CURRENT)
-      _, entry, = port_plan(name)
-      raise "#{@name}: output #{name} is planned at no single edge" unless %w[left right].include?(entry["edge"])
-      y = line_port(name, entry["edge"] == "right" ? x - reach : x + reach)
-
-      # the row of cuts on the strip, the feed on the track, Metal3 between
-      stack(x, strip_y, "Metal1", "Metal3", cuts, 1, tight: true)
-      feed(x, y, "Metal2", "Metal3", LINE_CURRENT)
-      low, high = [y - reach, strip_y - 0.1].min, [y + reach, strip_y + 0.1].max
-      raise "#{@name}: Metal3 of #{name} is narrower than #{LINE_CURRENT} mA needs" if [span + 0.1, high - low].min < Knit.width_for("Metal3", LINE_CURRENT)
-      rect("Metal3", x - span / 2.0 - 0.05, low, x + span / 2.0 + 0.05, high)
+    # a line output: the driving collector leaves through one row of cuts
+    # along its strip, the most the strip holds, up to Metal4; a Metal4
+    # plate runs down onto the plan's track, which it joins through as many
+    # rows of cuts as the track holds, each array drawn for `current`.  The
+    # plate runs at least as far as it is wide, since the current-density
+    # check takes a short plate's length for its width.
+    def line_output(name, device, current)
+      strip = strip_feed(device.collector, "Metal1", "Metal4", RATED_LINE_CURRENT)
+      x = Knit.snap(strip.center.x)
+      _, entry, side = port_plan(name)
+      y = TRACKS[entry["pair"]][side == :p ? 0 : 1]
+      pitch = CUT_SIZE["Via2"] + CUT_SPACE["Via2"]
+      track_rows = [((TRACK_WIDTH - 0.02 - CUT_SIZE["Via2"]) / pitch + 1e-9).floor + 1, 3].min
+      track_columns = (Knit.cuts_for("Via2", current).to_f / track_rows).ceil
+      track = nested_feed(x, y, "Metal2", "Metal4", current, columns: track_columns, rows: track_rows)
+      line_port(name, track.left)
+      least = Knit.width_for("Metal4", current)
+      width = [least, strip.width, track.width].max
+      wire("Metal4", width, [x, [strip.top, track.bottom + least].max], [x, track.bottom])
       y
     end
 
@@ -625,13 +620,6 @@ module Knit
     # a stack up to the VCC rail, under the rail, for a current
     def vcc_tap(x, y, current:, from: "Metal1")
       raise "#{@name}: VCC tap at y=#{y} is not under the rail" unless y - 1.0 >= VCC_RAIL[0] && y + 1.0 <= VCC_RAIL[1]
-      feed(x, y, from, "TopMetal2", current)
-    end
-
-    # a stack from a metal above Metal1 up to the VCC rail, under the rail,
-    # for a current
-    def vcc_feed(x, y, from, current:)
-      raise "#{@name}: VCC feed at y=#{y} is not under the rail" unless y - 1.0 >= VCC_RAIL[0] && y + 1.0 <= VCC_RAIL[1]
       feed(x, y, from, "TopMetal2", current)
     end
 

@@ -83,7 +83,7 @@ def judge_toy(tmp_path, currents, width=2.0, **drawing):
     pairs, net_of, net_pairs = check.match_devices("toy", layout, graph, devices)
     indices = check.terminal_indices(layout, graph, devices, pairs, net_of, net_pairs)
     states = [{("X0", 0): current, ("X0", 1): -current, ("X0", 2): 0.0} for current in currents]
-    return check.judge(layout, graph, devices, states, indices, LIMITS, 0.001)
+    return check.judge(layout, graph, devices, states, indices, LIMITS)
 
 
 def item(items, kind, text=""):
