@@ -6,12 +6,14 @@
 XRLOAD_P VCC A VEE rppd w=3e-6 l=0.885e-6
 XRLOAD_N VCC A_N VEE rppd w=3e-6 l=0.885e-6
 
-* input followers to L1, resistor-biased; rppd 1.4 um wide carries up to
-* 1.68 mA, and its length keeps it at about 3.26 kohm
-XQFOLLOW_P VCC A FOLLOW_P VEE npn13G2 Nx=1
-XQFOLLOW_N VCC A_N FOLLOW_N VEE npn13G2 Nx=1
-XRFOLLOW_P FOLLOW_P VEE VEE rppd w=1.4e-6 l=17.28e-6
-XRFOLLOW_N FOLLOW_N VEE VEE rppd w=1.4e-6 l=17.28e-6
+* input followers to L1, Nx = 2 at about 1.4 mA, resistor-biased; rppd 1.7 um wide
+* carries up to 2.04 mA. Each is bent by the PCell into three legs of
+* 3.63 um, about 2.31 kohm, and its length counts each bend as 3.58 um, as
+* the extraction measures it.
+XQFOLLOW_P VCC A FOLLOW_P VEE npn13G2 Nx=2
+XQFOLLOW_N VCC A_N FOLLOW_N VEE npn13G2 Nx=2
+XRFOLLOW_P FOLLOW_P VEE VEE rppd w=1.7e-6 l=18.05e-6
+XRFOLLOW_N FOLLOW_N VEE VEE rppd w=1.7e-6 l=18.05e-6
 
 * current switch, crossed so that Y follows A
 XQSWITCH_P CASCODE_N FOLLOW_P COMMON VEE npn13G2 Nx=2
@@ -26,6 +28,13 @@ XRTAIL DEGEN VEE VEE rppd w=3.5e-6 l=1.21e-6
 * base stage driving the line
 XQBASE_P Y BIAS CASCODE_P VEE npn13G2 Nx=2
 XQBASE_N Y_N BIAS CASCODE_N VEE npn13G2 Nx=2
+
+* keep-alive currents of the base stage, about 0.13 mA each, so that the
+* emitter of the stage that is off does not drift through a long run. Each
+* rppd is bent by the PCell into five legs of 9.2 um; its length counts
+* each of the four bends as 1.18 um, as the extraction measures it.
+XRKEEP_P CASCODE_P VEE VEE rppd w=0.5e-6 l=50.72e-6
+XRKEEP_N CASCODE_N VEE VEE rppd w=0.5e-6 l=50.72e-6
 
 * base-stage bias divider, about -0.15 V
 XRBIAS_TOP VCC BIAS VEE rppd w=0.5e-6 l=0.7e-6

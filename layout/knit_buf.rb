@@ -12,13 +12,14 @@ tail_row = Knit::TAIL_ROW
 # Currents in mA
 
 # Each path is drawn for the largest current that its specification rows
-# allow, times a margin: the tail 10 % over its 3 mA, a follower 1.25 mA,
-# the BIAS divider about 0.3 mA. The margin covers the current-density
+# allow, times a margin: the tail 10 % over its 3 mA, a follower 1.75 mA,
+# the BIAS divider about 0.3 mA, a keep-alive resistor 0.2 mA. The margin covers the current-density
 # check's own 10 % allowance and keeps its share near 0.8.
 margin = 1.25
 tail_current = margin * 3.3
-follower_current = margin * 1.25
+follower_current = margin * 1.75
 divider_current = margin * 0.4
+keep_current = margin * 0.2
 
 # Drawing helpers
 
@@ -68,11 +69,14 @@ end
 # Devices
 
 # upper row: followers on the input side, the base stage mirrored so that
-# its collectors face the tracks and its bases face the bias divider
-follow_p = s.npn("XQFOLLOW_P", 1, 11.0, upper)
-follow_n = s.npn("XQFOLLOW_N", 1, s.abut_x(follow_p, 1), upper)
-base_p = s.npn("XQBASE_P", 2, 27.0, upper, mirror: true)
-base_n = s.npn("XQBASE_N", 2, s.abut_x(base_p, 2), upper, mirror: true)
+# its collectors face the tracks and its bases face the bias divider.
+# The followers stand over their switches, and XQBASE_N stands left of
+# XQBASE_P, so that every route of the N half is the P half's moved by
+# the switch pitch.
+follow_p = s.npn("XQFOLLOW_P", 2, 9.0, upper)
+follow_n = s.npn("XQFOLLOW_N", 2, s.abut_x(follow_p, 2), upper)
+base_n = s.npn("XQBASE_N", 2, 27.0, upper, mirror: true)
+base_p = s.npn("XQBASE_P", 2, s.abut_x(base_n, 2), upper, mirror: true)
 
 # lower row: the switch and the tail's collector diode, rings shared
 switch_p = s.npn("XQSWITCH_P", 2, 9.0, lower)
@@ -82,9 +86,23 @@ diode = s.npn("XQDIODE", 3, s.abut_x(switch_n, 3), lower)
 # tail row: the tail source on VBT, under its diode
 tail = s.npn("XQTAIL", 3, diode.x, tail_row)
 
-# follower resistors lie over the VEE rail, one under VBT and one over it
-follow_res_p = s.rppd("XRFOLLOW_P", 1.4, 17.28, 2.0, 1.1, lying: true)
-follow_res_n = s.rppd("XRFOLLOW_N", 1.4, 17.28, 2.0, 4.4, lying: true)
+# follower resistors over the VEE rail, each bent into three legs under
+# its follower, with its second head on the follower's column
+follow_width = 1.7
+follow_leg = 3.63
+follow_bends = 2
+follow_head = follow_bends * (follow_width + 0.18) + follow_width / 2.0
+follow_res_p = s.bent_rppd("XRFOLLOW_P", follow_width, follow_leg, follow_bends, Knit.snap(centre(follow_p.emitter)[0] - follow_head), 1.5)
+follow_res_n = s.bent_rppd("XRFOLLOW_N", follow_width, follow_leg, follow_bends, Knit.snap(centre(follow_n.emitter)[0] - follow_head), 1.5)
+
+# keep-alive resistors right of the lower row, each bent into five legs;
+# the second head of each lies one route pitch right of the other's
+keep_leg = 9.2
+keep_bends = 4
+keep_head = keep_bends * (0.5 + 0.18) + 0.25
+keep_x = [35.65, 35.65 + switch_n.x - switch_p.x]
+keep_n = s.bent_rppd("XRKEEP_N", 0.5, keep_leg, keep_bends, Knit.snap(keep_x[0] - keep_head), 6.6)
+keep_p = s.bent_rppd("XRKEEP_P", 0.5, keep_leg, keep_bends, Knit.snap(keep_x[1] - keep_head), 6.6)
 
 # tail resistor beside the tail, the divider under the VCC rail
 tail_res = s.rppd("XRTAIL", 3.5, 1.21, 32.0, 1.7)
@@ -93,7 +111,7 @@ bias_bottom = s.rppd("XRBIAS_BOTTOM", 0.5, 26.0, 8.0, 48.0, lying: true)
 
 # Input lines A and A_N on track pair 0
 
-a_y, an_y = s.line_input("A", follow_p, follow_n, x: [3.35, 21.5])
+a_y, an_y = s.line_input("A", follow_p, follow_n, x: [3.35, 13.3], p_stub: 5.0)
 
 # Tail TAIL, DEGEN and VBT
 
@@ -148,59 +166,85 @@ s.stack(base_x, common_y, "Metal1", "Metal3")
 
 # Followers FOLLOW_P and FOLLOW_N
 
-# emitters up to Metal4, down over the lower row onto the far ends of the
-# resistors
+# emitters up to Metal4, straight down over the lower row onto the
+# second heads of the resistors
 [[follow_p, follow_res_p], [follow_n, follow_res_n]].each do |device, resistor|
   emitter = centre(device.emitter)
+  raise "#{resistor.name} head at x #{resistor.second.center.x}, not under #{device.name}" if (resistor.second.center.x - emitter[0]).abs > 0.01
   pad = s.nested_feed(*emitter, "Metal2", "Metal4", follower_current, columns: 3, rows: 2)
-  end_box = head_feed(s, resistor.right, [-1, 0], "Metal1", "Metal4", follower_current, across: 3)
-  end_y = Knit.snap(end_box.center.y)
-  width = [Knit.width_for("Metal4", follower_current), end_box.height, pad.width].max
-  s.wire("Metal4", width, [emitter[0], pad.top], [emitter[0], end_y], [end_box.right, end_y])
+  end_box = head_feed(s, resistor.second, [0, -1], "Metal1", "Metal4", follower_current, across: 4)
+  width = [Knit.width_for("Metal4", follower_current), end_box.width, pad.width].max
+  s.wire("Metal4", width, [emitter[0], pad.top], [emitter[0], end_box.bottom])
 end
 
 # switch bases from the follower wires, below the switches
 [[follow_p, switch_p], [follow_n, switch_n]].each do |device, switch|
+  x = centre(device.emitter)[0]
   tap_y = switch.base.bottom - 1.0
-  s.stack(device.x, tap_y, "Metal1", "Metal4")
-  s.wire("Metal1", 0.4, [device.x, tap_y], [device.x, switch.base.center.y])
+  s.stack(x, tap_y, "Metal1", "Metal4")
+  s.wire("Metal1", 0.4, [x, tap_y], [x, switch.base.center.y])
 end
 
-# Switch collectors CASCODE_N and CASCODE_P on Metal3
+# Switch collectors CASCODE_N and CASCODE_P
 
-# both collectors leave through two cut rows along their strips
+# Each collector leaves on Metal3 beside its switch, crosses on Metal5
+# below the tracks, rises on Metal3 beside its base stage and turns onto
+# the emitter above the collector row. The P route is the N route moved by
+# the switch pitch, so both halves carry the same wiring; the two Metal5
+# runs lie at different heights, and each Metal3 riser crosses the output
+# tracks of both halves.
 cascode_width = Knit.width_for("Metal3", tail_current)
 collectors = [switch_p, switch_n].map { |device| s.strip_feed(device.collector, "Metal1", "Metal3", tail_current, rows: 2) }
 landing_y = collectors[0].bottom + cascode_width / 2.0
+pitch = switch_n.x - switch_p.x
 
-# both base-stage emitters take Metal3 down through the same array, on
-# Metal2 plates clear of the output rows below them
-base_pad = feed_pad("Via2", tail_current)
-base_emitters = [base_p, base_n].map do |device|
+# both base-stage emitters take Metal3 through the same array, on Metal2
+# plates clear of the output rows below them
+base_emitters = [base_n, base_p].map do |device|
   stripe_plate(s, device.emitter, tail_current, bottom: device.collector.center.y + row_reach + WIDE_SPACE)
   centre(device.emitter).tap { |x, y| s.feed(x, y, "Metal2", "Metal3", tail_current) }
 end
 
-# CASCODE_N: left of switch_p, up over the followers, down onto base_n
-row, (bx, by) = collectors[0], base_emitters[1]
-up_x = switch_p.left_edge - 2.0
-over_y = upper + 2.8
-s.conductor("Metal3", tail_current, [row.right, landing_y], [up_x, landing_y], [up_x, over_y], [bx, over_y],
-            [bx, by - base_pad[1] / 2.0])
+# the N route's columns: one clear of XQFOLLOW_P's Metal4, one between
+# the base stages; its run below pair 2 and the turn above the collectors
+column_x = Knit.snap(switch_p.right_edge + 0.925)
+riser_x = Knit.snap(base_n.right_edge + cascode_width / 2.0 + 0.25)
+run_y = [24.0, 27.0]
+turn_y = Knit.snap(base_n.collector.center.y + row_reach + WIDE_SPACE + cascode_width / 2.0 + 0.1)
+keep_width = Knit.width_for("Metal3", keep_current)
 
-# CASCODE_P: right of switch_n, up between the rows, across onto base_p
-row, (bx, by) = collectors[1], base_emitters[0]
-up_x = diode.left_edge - 2.3
-across_y = by + 0.3
-s.conductor("Metal3", tail_current, [row.left, landing_y], [up_x, landing_y], [up_x, across_y],
-            [bx + [cascode_width, base_pad[0]].max / 2.0, across_y])
+# Each wire runs over the whole pad of the array at its end, since the
+# current-density check rates a polygon by its narrowest part.
+reach = feed_pad("Via3", tail_current).max / 2.0
+[[collectors[0], base_emitters[0], keep_n], [collectors[1], base_emitters[1], keep_p]].each_with_index do |(row, (bx, _), keep), i|
+  x = column_x + i * pitch
+  rise = riser_x + i * pitch
+  y = run_y[i]
+  tap_x = keep_x[i]
+  s.conductor("Metal3", tail_current, [row.left, landing_y], [x, landing_y], [x, y + reach])
+  s.feed(x, y, "Metal3", "Metal5", tail_current)
+  s.conductor("Metal5", tail_current, [x - reach, y], [tap_x + reach, y])
+  s.feed(rise, y, "Metal3", "Metal5", tail_current)
+  s.conductor("Metal3", tail_current, [rise, y - reach], [rise, turn_y], [bx - reach, turn_y])
+
+  # the run goes on to the keep-alive resistor, and Metal4 down to its
+  # second head
+  head = keep.second
+  raise "XRKEEP head at x #{head.center.x}, not #{tap_x}" if (head.center.x - tap_x).abs > 0.01
+  s.feed(tap_x, y, "Metal4", "Metal5", keep_current)
+  s.feed(tap_x, head.center.y, "Metal1", "Metal4", keep_current)
+  s.conductor("Metal4", keep_current, [tap_x, y], [tap_x, head.center.y])
+end
 
 # Outputs Y and Y_N on track pair 0
 
-# both drivers leave through the frame library's line output, which keeps
-# Y_N's Metal2 clear of the Y track below
-s.line_output("Y", base_p, tail_current)
-s.line_output("Y_N", base_n, tail_current)
+# both drivers leave through the frame library's line output; Y's track
+# runs on left as an open stub 4 um past Y_N's start, which balances Y_N's
+# longer Metal4 plate
+y_start = s.line_output("Y", base_p, tail_current)
+y_n_start = s.line_output("Y_N", base_n, tail_current)
+half = Knit::TRACK_WIDTH / 2.0
+s.rect("Metal2", y_n_start.left - 4.0, y_start.center.y - half, y_start.left, y_start.center.y + half)
 
 # Base-stage bias BIAS
 
@@ -214,39 +258,46 @@ s.conductor("Metal1", divider_current, [bias_top.bottom.right, bias_y], [divider
 
 # bases joined on Metal1, which carries base currents only, and taken
 # onto the divider through Metal2 right of base_n
-join_x = base_n.right_edge + 0.8
-base_y = base_p.base.center.y
-s.run(base_p.base, base_n.base.left)
-s.run(base_n.base, join_x)
+join_x = base_p.right_edge + 0.8
+base_y = base_n.base.center.y
+s.run(base_n.base, base_p.base.left)
+s.run(base_p.base, join_x)
 s.stack(join_x, base_y, "Metal1", "Metal2")
 s.wire("Metal2", 0.3, [join_x, base_y], [join_x, bias_y])
 s.stack(join_x, bias_y, "Metal1", "Metal2")
 
 # Supplies
 
-# VCC: follower collectors through a cut row up to Metal2, and up to the
-# rail each on its own feed; the divider top straight into the rail
+# VCC: follower collectors through a cut row up to Metal3, clear of the
+# line input's Metal2, and up to the rail each on its own feed; the
+# divider top straight into the rail
 [follow_p, follow_n].each do |device|
-  row = s.strip_feed(device.collector, "Metal1", "Metal2", follower_current)
+  row = s.strip_feed(device.collector, "Metal1", "Metal3", follower_current)
+  x = Knit.snap(row.center.x)
   tap_y = Knit::VCC_RAIL[0] + 2.0
-  tap = s.nested_feed(device.x, tap_y, "Metal2", "TopMetal2", follower_current, columns: 3, rows: 2)
-  s.wire("Metal2", [row.width, tap.width, Knit.width_for("Metal2", follower_current)].max, [device.x, row.bottom],
-         [device.x, tap.top])
+  tap = s.nested_feed(x, tap_y, "Metal3", "TopMetal2", follower_current, columns: 3, rows: 2)
+  s.wire("Metal3", [row.width, tap.width, Knit.width_for("Metal3", follower_current)].max, [x, row.bottom],
+         [x, tap.top])
 end
 s.vcc_tap(bias_x, bias_top.top.center.y, current: divider_current)
 
-# VEE: each follower resistor's near end into the rail on its own feed
+# VEE: each follower resistor's first head into the rail on its own feed
 [follow_res_p, follow_res_n].each do |resistor|
-  head_feed(s, resistor.left, [1, 0], "Metal1", "TopMetal1", follower_current, across: 3)
+  head_feed(s, resistor.first, [0, 1], "Metal1", "TopMetal1", follower_current, across: 4)
 end
 
-# VEE: the divider's far end down to the rail on Metal4, between the
-# follower resistors
+# VEE: the divider's far end down to the rail on Metal4, over the body of
+# XRFOLLOW_P
 vee_x = bias_bottom.left.center.x
-vee_y = Knit.snap((follow_res_p.y + follow_res_p.width + follow_res_n.y) / 2.0)
+vee_y = 4.5
 s.feed(vee_x, bias_bottom.left.center.y, "Metal1", "Metal4", divider_current)
 s.conductor("Metal4", divider_current, [vee_x, bias_bottom.left.center.y], [vee_x, vee_y])
 s.feed(vee_x, vee_y, "Metal4", "TopMetal1", divider_current)
+
+# VEE: each keep-alive resistor's first head into the rail
+[keep_n, keep_p].each do |resistor|
+  s.vee_tap(resistor.first.center.x, resistor.first.center.y, current: keep_current)
+end
 
 # VEE: the ring up to the rail, clear of the resistor feeds; the ring
 # carries no supply current of its own

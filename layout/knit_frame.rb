@@ -229,6 +229,23 @@ module Knit
     end
   end
 
+  # One rppd folded into legs along y by the PCell's bends; its heads are
+  # read from the PCell's own Metal1, the first at the bottom of the first
+  # leg and the second at the far end of the last
+  class BentResistor
+    attr_reader :name, :width, :length, :bends, :x, :y, :first, :second
+
+    def initialize(name, width, length, bends, x, y, first, second)
+      @name, @width, @length, @bends, @x, @y = name, width, length, bends, x, y
+      @first, @second = first, second
+    end
+
+    # the drawn length of all legs together
+    def total_length
+      @length * (@bends + 1)
+    end
+  end
+
   # A slice under construction
   class Slice
     attr_reader :layout, :top, :width, :devices
@@ -331,6 +348,7 @@ module Knit
       end
       raise "#{@name}: PCell #{kind} not made; is KLAYOUT_PATH set?" unless cell
       @top.insert(RBA::DCellInstArray::new(cell.cell_index, RBA::DTrans::new(rotation, x, y)))
+      cell
     end
 
     # x of a device of nx emitters right of `device`, sharing one leg of
@@ -354,6 +372,19 @@ module Knit
         place_pcell("rppd", parameters, x, y)
         @devices[name] = Resistor::new(name, width, length, x, y)
       end
+    end
+
+    # an rppd of `bends` + 1 legs, each `length` long, the first leg's body
+    # starting at (x, y) and the legs stepping right by the PCell's poly
+    # space; an even count of bends puts the second head at the top.  The
+    # kit's PCell draws broken bends for an even count with a poly space of
+    # 0.4 um or more, so the space stays at its least, 0.18 um.
+    def bent_rppd(name, width, length, bends, x, y)
+      parameters = { "w" => format("%gu", width), "l" => format("%gu", length), "b" => bends.to_s, "ps" => "0.18u" }
+      cell = place_pcell("rppd", parameters, x, y)
+      heads = cell.shapes(layer("Metal1")).each.map { |shape| shape.dbbox.moved(x, y) }.sort_by(&:bottom)
+      raise "#{@name}: #{name} has #{heads.size} Metal1 heads, not two" unless heads.size == 2
+      @devices[name] = BentResistor::new(name, width, length, bends, x, y, heads[0], heads[1])
     end
 
     # Vias
@@ -516,12 +547,16 @@ module Knit
 
     # a line input: its load pair RL from the line to VCC, the two tracks
     # from the left edge, and a lane down from each follower base onto its
-    # track.  The loads stand on the centre lines x[0] for P and x[1] for N,
-    # the N load right of the P track's end.  Each head of a load carries
-    # the line current up on a row of cuts into a Metal2 block; the line
-    # end's block runs down onto the track as wide as the track, and the
-    # VCC end's block holds a feed of its own into the rail.
-    def line_input(name, follower_p, follower_n, x:, loads: %w[XRLOAD_P XRLOAD_N], lane: 0.4)
+    # track.  The loads stand on the centre lines x[0] for P and x[1] for N.
+    # Both tracks run to the same end, past the lanes and the loads, and
+    # both loads come down alike: each head carries the line current up on
+    # a row of cuts into a Metal2 block, the line end's block runs down to a
+    # hop onto Metal3 above the P track, and Metal3 lands on the load's own
+    # track, the N drop crossing the P track.  The VCC end's block holds a
+    # feed of its own into the rail.  The P track may run on past the end
+    # as an open stub `p_stub` long, to balance the N half's longer drop
+    # and lane.
+    def line_input(name, follower_p, follower_n, x:, loads: %w[XRLOAD_P XRLOAD_N], lane: 0.4, p_stub: 0.0)
       _, entry, = port_plan(name)
       half = TRACK_WIDTH / 2.0
       raise "#{@name}: #{name} takes two load centre lines, P and N" unless x.size == 2
@@ -532,11 +567,10 @@ module Knit
       load_p = rppd(loads[0], LOAD_WIDTH, LOAD_LENGTH, x[0] - LOAD_WIDTH / 2.0, body_y)
       load_n = rppd(loads[1], LOAD_WIDTH, LOAD_LENGTH, x[1] - LOAD_WIDTH / 2.0, body_y)
 
-      # tracks from the left edge past the follower lanes and the loads
-      p_end = [follower_p.x + 0.2, x[0] + half].max
-      p_y = line_port(entry["p"], p_end)
-      n_y = line_port(entry["n"], [follower_n.x + 0.2, x[1] + half].max)
-      raise "#{@name}: the N load of #{name} at x #{x[1]} comes down on the P track, which ends at x #{p_end}" if x[1] - half < p_end + WIDE_SPACE["Metal2"]
+      # both tracks from the left edge to one end
+      track_end = [follower_p.x + 0.2, follower_n.x + 0.2, x[0] + half, x[1] + half].max
+      p_y = line_port(entry["p"], track_end + p_stub)
+      n_y = line_port(entry["n"], track_end)
 
       # follower bases down onto the tracks, each on a small stack of its own
       [[follower_p, p_y], [follower_n, n_y]].each do |follower, y|
@@ -544,10 +578,20 @@ module Knit
         stack(follower.x, y, "Metal1", "Metal2")
       end
 
-      # each load's line end down onto its track, its VCC end up to the rail
+      # each load's line end down to the hop, onto its track on Metal3, and
+      # its VCC end up to the rail; the hop's Metal2 keeps the wide space
+      # from the P track, and each wire covers the pads at its ends, since
+      # the current-density check rates a polygon by its narrowest part
+      columns, rows = Knit.array_for(Knit.cuts_for("Via2", RATED_LINE_CURRENT))
+      pitch = CUT_SIZE["Via2"] + CUT_SPACE["Via2"]
+      pad_half = (CUT_SIZE["Via2"] + pitch * (rows - 1)) / 2.0 + 0.01
+      hop_y = Knit.snap(p_y + half + WIDE_SPACE["Metal2"] + pad_half + 0.01)
       [[load_p, x[0], p_y], [load_n, x[1], n_y]].each do |load, centre, y|
         line_end = head_block(load.bottom, -1)
-        wire("Metal2", TRACK_WIDTH, [centre, line_end[1]], [centre, y])
+        wire("Metal2", TRACK_WIDTH, [centre, line_end[1]], [centre, hop_y - pad_half])
+        nested_feed(centre, hop_y, "Metal2", "Metal3", RATED_LINE_CURRENT, columns: columns, rows: rows)
+        wire("Metal3", TRACK_WIDTH, [centre, hop_y + pad_half], [centre, y - pad_half])
+        nested_feed(centre, y, "Metal2", "Metal3", RATED_LINE_CURRENT, columns: columns, rows: rows)
         vcc_end = head_block(load.top, 1)
         vcc_tap(centre, vcc_end[1] - feed_reach("Metal2", RATED_LINE_CURRENT), current: RATED_LINE_CURRENT, from: "Metal2")
       end
@@ -578,7 +622,8 @@ module Knit
     # plate runs down onto the plan's track, which it joins through as many
     # rows of cuts as the track holds, each array drawn for `current`.  The
     # plate runs at least as far as it is wide, since the current-density
-    # check takes a short plate's length for its width.
+    # check takes a short plate's length for its width. Returns the box of
+    # the cuts onto the track, where the track starts.
     def line_output(name, device, current)
       strip = strip_feed(device.collector, "Metal1", "Metal4", RATED_LINE_CURRENT)
       x = Knit.snap(strip.center.x)
@@ -592,7 +637,7 @@ module Knit
       least = Knit.width_for("Metal4", current)
       width = [least, strip.width, track.width].max
       wire("Metal4", width, [x, [strip.top, track.bottom + least].max], [x, track.bottom])
-      y
+      track
     end
 
     # the grid lines of a column port's P and N pins, from the plan
