@@ -228,12 +228,13 @@ reach = feed_pad("Via3", tail_current).max / 2.0
   s.conductor("Metal3", tail_current, [rise, y - reach], [rise, turn_y], [bx - reach, turn_y])
 
   # the run goes on to the keep-alive resistor, and Metal4 down to its
-  # second head
+  # second head; the drops differ by the runs' 3 um, so they are drawn
+  # 0.8 um wide to keep the two halves' resistance within 0.4 ohm
   head = keep.second
   raise "XRKEEP head at x #{head.center.x}, not #{tap_x}" if (head.center.x - tap_x).abs > 0.01
   s.feed(tap_x, y, "Metal4", "Metal5", keep_current)
   s.feed(tap_x, head.center.y, "Metal1", "Metal4", keep_current)
-  s.conductor("Metal4", keep_current, [tap_x, y], [tap_x, head.center.y])
+  s.wire("Metal4", 0.8, [tap_x, y], [tap_x, head.center.y])
 end
 
 # Outputs Y and Y_N on track pair 0
