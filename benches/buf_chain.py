@@ -70,6 +70,12 @@ MEASURED = f"stage{MEASURED_STAGE}"
 HALF = f"stage{MEASURED_STAGE}_p"
 COLUMNS = (PREVIOUS, MEASURED, HALF)
 
+# Followers of buffer 4, whose collector currents go to a file of their own
+# at the jitter rate. A follower keeps conducting through every edge when
+# its least current stays at or above this share of its mean.
+FOLLOWERS = ("xqfollow_p", "xqfollow_n")
+FOLLOWER_SHARE = 0.25
+
 
 class BenchError(Exception):
     """A run or waveform that the bench cannot judge."""
@@ -192,6 +198,7 @@ def deck(cell, pattern, header, netlist, waveform):
     lines += [f"XLOAD line{STAGES} line{STAGES}_n VCC VEE line_load",
               "",
               f".save v(line{previous}) v(line{previous}_n) v(line{MEASURED_STAGE}) v(line{MEASURED_STAGE}_n)",
+              ".save " + " ".join(f"@q.x{MEASURED_STAGE}.{name}.qnpn13g2[ic]" for name in FOLLOWERS),
               f".tran {step:.6e} {pattern.stop:.6e} 0 {step:.6e}",
               "",
               ".control",
@@ -203,18 +210,26 @@ def deck(cell, pattern, header, netlist, waveform):
               f"let stage4 = v(line{MEASURED_STAGE}) - v(line{MEASURED_STAGE}_n)",
               f"let stage4_p = v(line{MEASURED_STAGE})",
               f"wrdata {waveform} {' '.join(COLUMNS)}",
+              *[f"let {name} = @q.x{MEASURED_STAGE}.{name}.qnpn13g2[ic]" for name in FOLLOWERS],
+              f"wrdata {follower_file(waveform)} {' '.join(FOLLOWERS)}",
               ".endc",
               ".end",
               ""]
     return "\n".join(lines)
 
 
+def follower_file(waveform):
+    """The name of the followers' current file beside a waveform."""
+    return str(waveform).replace(".txt", "_followers.txt")
+
+
 def simulate(cell, pattern, header, netlist, folder):
     """Run one rate; return the waveform's path and the CPU seconds."""
     name = f"chain_{pattern.rate_gbps:g}"
     waveform = folder / f"{name}.txt"
-    if waveform.exists():
-        waveform.unlink()
+    for stale in (waveform, Path(follower_file(waveform))):
+        if stale.exists():
+            stale.unlink()
     (folder / f"{name}.sp").write_text(deck(cell, pattern, header, netlist, waveform.name))
 
     # run one thread
@@ -485,6 +500,29 @@ def analyse(pattern, waveform, full):
     return result
 
 
+def analyse_followers(pattern, path):
+    """The followers' least currents over the measured bits of a run."""
+    currents = read_waveform(path, pattern.stop, names=FOLLOWERS)
+    first = pattern.boundary(pattern.measured[0])
+    last = pattern.boundary(pattern.measured[-1] + 1)
+    return follower_shares(currents.time, currents.columns, first, last)
+
+
+def follower_shares(time, currents, start, stop):
+    """Each follower's least current over the measured bits, as a share
+    of its mean there."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("the follower currents hold no points in the measured bits")
+    shares = {}
+    for name, values in currents.items():
+        mean = float(np.mean(values[inside]))
+        if mean <= 0:
+            raise BenchError(f"{name} carries no current in the measured bits")
+        shares[name] = {"least": float(np.min(values[inside])), "mean": mean, "share": float(np.min(values[inside])) / mean}
+    return shares
+
+
 def rung_passes(result):
     return result.eye >= EYE_SHARE * result.static_swing
 
@@ -518,6 +556,13 @@ def report(results):
     print(f"rise_ps = {edges['rise'] * 1e12:.4f}")
     print(f"fall_ps = {edges['fall'] * 1e12:.4f}")
     print(f"static_swing_mvppd = {ddj.static_swing * 1e3:.3f}")
+    shares = ddj.jitter.get("followers")
+    if not shares:
+        raise BenchError("no follower currents at the jitter rate")
+    for name, share in shares.items():
+        print(f"buf_chain: {name.upper()} of buffer {MEASURED_STAGE} carries {share['mean'] * 1e3:.3f} mA on average "
+              f"and {share['least'] * 1e3:.3f} mA at least, {share['share']:.1%}")
+    print(f"follower_least_pct = {100 * min(share['share'] for share in shares.values()):.2f}")
     for rate in sorted(results):
         result = results[rate]
         verdict = "passes" if rung_passes(result) else "fails"
@@ -546,6 +591,8 @@ def run_ladder(cell, header, netlist, folder):
         pattern = make_pattern(rate)
         waveform, seconds = simulate(cell, pattern, header, netlist, folder)
         result = analyse(pattern, read_waveform(waveform, pattern.stop), rate == DDJ_RATE_GBPS)
+        if rate == DDJ_RATE_GBPS:
+            result.jitter["followers"] = analyse_followers(pattern, follower_file(waveform))
         result.cpu = seconds
         cpu += seconds
         print(f"buf_chain: {rate:g} Gb/s took {seconds:.1f} CPU s", flush=True)

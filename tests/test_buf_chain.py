@@ -486,3 +486,68 @@ def test_first_order_chain_in_closed_form(tmp_path):
     print(f"  eye in closed form {eye * 1e3:.1f} mV, by the bench {result.eye * 1e3:.1f} mV")
     assert eye * 0.9 <= result.eye <= eye * 1.001
     assert result.anchor == pytest.approx(delay_after + latest, abs=0.01 * PS)
+
+
+# Follower currents
+
+def follower_currents(least_p, least_n, count=101):
+    """Currents of 1.4 mA with one dip each, P's and N's apart."""
+    time = np.linspace(0.0, 100 * PS, count)
+    p = np.full(count, 1.4e-3)
+    n = np.full(count, 1.4e-3)
+    p[30] = least_p
+    n[60] = least_n
+    return time, {"xqfollow_p": p, "xqfollow_n": n}
+
+
+@pytest.mark.parametrize("least_p, least_n", [(0.3e-3, 0.5e-3), (0.5e-3, 0.3e-3)])
+def test_follower_least_share_either_half(least_p, least_n):
+    print(f"P dips to {least_p * 1e3:.1f} mA and N to {least_n * 1e3:.1f} mA")
+    time, currents = follower_currents(least_p, least_n)
+    shares = bench.follower_shares(time, currents, 0.0, 100 * PS)
+    worst = min(shares.values(), key=lambda share: share["share"])
+    assert worst["least"] == pytest.approx(0.3e-3)
+    assert worst["share"] == pytest.approx(0.3e-3 / ((100 * 1.4e-3 + 0.3e-3) / 101))
+
+
+@pytest.mark.parametrize("factor, passes", [(1.001, True), (0.999, False)])
+def test_follower_share_limit(factor, passes):
+    print(f"a follower's least current at {factor} of a quarter of its mean")
+
+    # one dip d among 100 points of 1: its share is 101 d / (100 + d)
+    share = bench.FOLLOWER_SHARE * factor
+    dip = 100 * share / (101 - share)
+    values = np.ones(101)
+    values[50] = dip
+    found = bench.follower_shares(np.linspace(0.0, 100 * PS, 101), {"xqfollow_p": values}, 0.0, 100 * PS)
+    assert found["xqfollow_p"]["share"] == pytest.approx(share)
+    assert (found["xqfollow_p"]["share"] >= bench.FOLLOWER_SHARE) == passes
+
+
+def test_follower_window_without_points_fails():
+    print("a follower window that holds no points")
+    time, currents = follower_currents(0.3e-3, 0.5e-3)
+    with pytest.raises(bench.BenchError, match="no points"):
+        bench.follower_shares(time, currents, 200 * PS, 300 * PS)
+
+
+def test_follower_without_current_fails():
+    print("a follower that carries no current")
+    time, currents = follower_currents(0.3e-3, 0.5e-3)
+    currents["xqfollow_n"] = np.zeros_like(time)
+    with pytest.raises(bench.BenchError, match="no current"):
+        bench.follower_shares(time, currents, 0.0, 100 * PS)
+
+
+def test_missing_follower_file_fails(tmp_path):
+    print("no follower current file")
+    pattern = bench.make_pattern(64)
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.analyse_followers(pattern, tmp_path / "chain_64_followers.txt")
+
+
+def test_deck_saves_the_followers():
+    print("the deck writes buffer 4's follower currents")
+    text = bench.deck("knit_buf", bench.make_pattern(64), "header.spice", "cells.spice", "chain_64.txt")
+    assert "@q.x4.xqfollow_p.qnpn13g2[ic]" in text and "@q.x4.xqfollow_n.qnpn13g2[ic]" in text
+    assert "wrdata chain_64_followers.txt xqfollow_p xqfollow_n" in text
