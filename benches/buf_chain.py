@@ -71,10 +71,8 @@ HALF = f"stage{MEASURED_STAGE}_p"
 COLUMNS = (PREVIOUS, MEASURED, HALF)
 
 # Followers of buffer 4, whose collector currents go to a file of their own
-# at the jitter rate. A follower keeps conducting through every edge when
-# its least current stays at or above this share of its mean.
+# at the jitter rate; row buf_follower_least bounds their least current
 FOLLOWERS = ("xqfollow_p", "xqfollow_n")
-FOLLOWER_SHARE = 0.25
 
 
 class BenchError(Exception):

@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -510,18 +511,25 @@ def test_follower_least_share_either_half(least_p, least_n):
     assert worst["share"] == pytest.approx(0.3e-3 / ((100 * 1.4e-3 + 0.3e-3) / 101))
 
 
+def follower_limit():
+    """Row buf_follower_least's bound, as a share."""
+    rows = tomllib.loads((ROOT / "signoff" / "knit.limits.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == "buf_follower_least")["min"] / 100
+
+
 @pytest.mark.parametrize("factor, passes", [(1.001, True), (0.999, False)])
 def test_follower_share_limit(factor, passes):
-    print(f"a follower's least current at {factor} of a quarter of its mean")
+    limit = follower_limit()
+    print(f"a follower's least current at {factor} of {limit:.0%} of its mean")
 
     # one dip d among 100 points of 1: its share is 101 d / (100 + d)
-    share = bench.FOLLOWER_SHARE * factor
+    share = limit * factor
     dip = 100 * share / (101 - share)
     values = np.ones(101)
     values[50] = dip
     found = bench.follower_shares(np.linspace(0.0, 100 * PS, 101), {"xqfollow_p": values}, 0.0, 100 * PS)
     assert found["xqfollow_p"]["share"] == pytest.approx(share)
-    assert (found["xqfollow_p"]["share"] >= bench.FOLLOWER_SHARE) == passes
+    assert (found["xqfollow_p"]["share"] >= limit) == passes
 
 
 def test_follower_window_without_points_fails():
