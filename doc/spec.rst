@@ -99,6 +99,17 @@ Every npn13G2, in every static state of every slice, at 0 C and 100 C with VEE
 * VCE at or below 1.6 V, the typical BVCEO and the model card's vce_max, and
 * VBC at or below +0.3 V, so that no device saturates.
 
+VCE is read between the collector and emitter terminals. VBC is read twice,
+between the base and collector terminals and as the model's own junction
+voltage, the VBIC device's ``@q[vbc]``, and the larger reading counts. The
+collector current drops a voltage across the collector's series resistance,
+so the junction sits more forward-biased than its terminals show: at a few
+mA the two differ by 0.15 V or more, and knit_buf's XQSWITCH reads +0.18 V
+at its terminals against +0.33 V to +0.36 V at its junction (review R63).
+A device saturates at its junction, so a bound on the terminals alone would
+pass the case that the limit exists to catch. The headroom bench prints
+both readings for every device.
+
 The deepest stack, the selector's, sets two bounds on VEE. At the floor (0 C,
 VEE low, data low) the tail source keeps VBC at or below +0.3 V, so
 ``|VEE| >= 4 VBE(cold) + VRE``. At the ceiling (100 C, VEE high, data high) it keeps
@@ -117,6 +128,13 @@ A differential line joins exactly one output to exactly one input.
   slice's output current. Every switch that drives a line does so through a
   base stage biased near -0.15 V, so that the switch that is off never sees
   2 VBE across it.
+* Each base-stage emitter carries a keep-alive current of its own to VEE
+  through rppd, at least 0.1 mA at every corner and at most 0.2 mA. Without
+  it the base stage that is off lets its emitter drift for as long as its
+  line holds still, and the next edge leaves late by the length of that run.
+  The keep-alive current flows in the line as DC on both sides, within the
+  0.3 mA that the line's rating leaves above its tail. Every slice with a
+  base stage draws it, and its chain bench shows the jitter that remains.
 * An input carries the line's load, RL = 100 ohm from each side to VCC, in
   parallel with the bases of its followers. RL is drawn as the rppd that the
   frame table below gives.
@@ -452,6 +470,123 @@ stage's emitter, or a base stage's collector and its output pin, and it
 starts a net with a resistor at the npn13G2 terminal itself. A klayout-pex
 extraction closes that gap, and the final selector needs it.
 
+Pair balance
+------------
+
+The two halves of every differential pair of a slice, its ports and its
+inner nets alike, carry the same wiring. ``cells/pairs.json`` lists the pairs
+of each slice once, and ``benches/balance_check.py`` compares the halves on
+the RC netlist that ``signoff`` simulates, as the bench ``NAME_balance`` of
+``signoff/knit.toml``. That netlist is the same at every corner, so the bench
+runs once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it compares
+     - Row
+   * - ``capacitance_ff``
+     - the wiring capacitance of each half, every capacitor on any piece of
+       the net, coupling to any other net counted in full
+     - ``NAME_balance``, at most 1.0 fF
+   * - ``resistance_ohm``
+     - the effective wiring resistance between every two terminals of each
+       half, sorted and compared in order
+     - ``NAME_balance_r``, at most 1.0 ohm
+
+The limits come from the clock-to-output mismatch of the macro. A difference
+dC between the halves of a pair that a resistance R drives delays one
+half's edges by about R dC against the other's, so the pair's crossings move
+early and late by R dC / 2 in turn. The highest resistance that drives a
+pair in a slice is the line's RL, 100 ohm. Up to four stages with two pairs
+each lie on the paths into SEL_F, so each pair may move a crossing by an
+eighth of the 0.4 ps mismatch bound, 0.05 ps, which allows
+dC = 2 x 0.05 ps / 100 ohm = 1.0 fF. A difference dR in series with a half
+that carries the rated line current, 3.3 mA, moves that half's level by
+3.3 mV an ohm, 1.1 % of the 300 mV swing, and a crossing of a 600 mVppd edge
+that takes 5 ps by 0.03 ps, so dR may be 1.0 ohm.
+
+Magic gives no wire resistors to a net that joins only npn13G2 terminals, so
+such a pair has no resistance to compare until a klayout-pex extraction
+gives it (``signoff/pending``).
+
+
+Jitter, toggle rate and followers
+---------------------------------
+
+``benches/buf_chain.py`` runs five knit_buf in a chain on the extracted RC
+netlist at every corner, as the bench ``buf_chain``. Each slice has its own
+replica, two current sinks drive buffer 1's input line with the line
+current and 4 ps edges, and buffer 5 drives the ``line_load`` fixture. The
+figures are taken at stage 4, the line between buffers 4 and 5, which a real
+input loads.
+
+The pattern is the project's PRBS7 from ``benches/prbs7.py``, x^7 + x^6 + 1
+from a register of all ones. A static hold of 500 ps each way comes first,
+and its settled levels at stage 4 give the static swing. Then come 16
+lead-in bits, two whole periods of 127 bits that are measured, and 8 tail
+bits. At the operating point both sinks take half the line current, so
+every device starts at the temperature of a balanced pattern.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured
+     - Row
+   * - ``ddj_ui``, ``ddj_ps``
+     - at 64 Gb/s, the peak-to-peak spread of stage 4's differential
+       crossings, each taken against the source edge that it follows
+     - ``buf_ddj``
+   * - ``max_rate_gbps``
+     - the highest of 32, 64, 80, 100, 128 and 160 Gb/s that passes with
+       every lower rate; a rate passes when the vertical eye at stage 4, at
+       its best sampling phase, is at least half the static swing, and the
+       ladder stops at the first rate that fails
+     - ``buf_toggle``, ``buf_toggle_goal``
+   * - ``delay_rise_ps``, ``delay_fall_ps``
+     - at 64 Gb/s, buffer 4's mean delay from stage 3 to stage 4, rising and
+       falling edges apart
+     - printed
+   * - ``rise_ps``, ``fall_ps``
+     - at 64 Gb/s, the 20 to 80 % times of stage 4's P half
+     - printed
+   * - ``follower_least_pct``
+     - at 64 Gb/s, the least current of either follower of buffer 4 over the
+       measured bits, as a share of its mean
+     - ``buf_follower_least``
+
+The static swing into a real input reads about 8 % above ``buf_swing`` into
+``line_load``, because buffer 5's RL reaches VCC through about 7.6 ohm of
+wiring.
+
+The limit of ``buf_ddj`` is the macro's share. knit_ser4's data-dependent
+jitter at Y may reach 0.1 UI peak to peak. SEL_F's mixer skew takes up to
+0.4 ps of it, 0.025 UI, the bound of ``ser4_mismatch``, because a skew shows
+at Y as even and odd bits of unequal width. The other 0.075 UI is shared by
+the line stages on the macro's longest data path, knit_reg4, SEL_A or SEL_B,
+LA or LB, and SEL_F. The budget takes none of them as retimed, because a
+latch that is transparent when its data arrive passes their timing on.
+Peak-to-peak jitters of stages in series add at most linearly, so each line
+stage may add 0.01875 UI, and a chain of four, as stage 4 of the bench
+shows it, 0.075 UI, 1.17 ps at 64 Gb/s.
+
+``doc/review/ddj/run.sh`` measures the tt run's crossings again with
+ngspice's own ``meas``, apart from the bench's interpolation, and
+``tests/test_buf_chain.py`` holds the bench to a single-pole stage whose
+jitter it works out in closed form. ``doc/review/keep_alive/run.sh``
+replaces knit_buf's keep-alive resistors by ideal currents from 0 to
+0.2 mA and shows the jitter that each leaves.
+
+Every follower keeps conducting through a full-swing edge at the
+specification rate, its current never below a quarter of its mean. A
+follower whose bias current is less than its load asks for on a falling
+edge turns off, and its emitter then falls only as fast as that bias
+discharges the load. Row ``buf_follower_least`` holds buffer 4's followers
+to it, and ``doc/review/ef_headroom/output.txt`` gives knit_ef's.
+
+
 Slices
 ------
 
@@ -546,10 +681,11 @@ tail into a base stage that drives the next line.
      - 100 ohm a side
      - line load
    * - followers
-     - Nx = 1, about 1 mA
-     - biased by rppd 1.4 um by 17.28 um to VEE, so they need no tail source.
-       Their current spreads with rppd, VEE and temperature, and rows
-       ``buf_follower_p`` and ``buf_follower_n`` bound it.
+     - Nx = 2, about 1.4 mA
+     - biased by rppd 1.7 um wide to VEE, bent into three legs of 3.63 um,
+       so they need no tail source. Their current spreads with rppd, VEE
+       and temperature, and rows ``buf_follower_p`` and ``buf_follower_n``
+       bound it. Each follower stands over its switch.
    * - switch
      - Nx = 2 a side
      -
@@ -559,7 +695,12 @@ tail into a base stage that drives the next line.
        covers this source alone.
    * - base stage
      - Nx = 2 a side
-     - bases at BIAS
+     - bases at BIAS; XQBASE_N stands left of XQBASE_P, over the switch
+       that feeds it, so that the N half's routes are the P half's moved by
+       one switch pitch
+   * - keep-alive
+     - rppd 0.5 um wide, five legs of 9.2 um, a side
+     - about 25 kohm from each base-stage emitter to VEE, 0.13 mA at tt
    * - BIAS divider
      - rppd 0.5 um by 0.7 um to VCC, 0.5 um by 26 um to VEE
      - about -0.15 V

@@ -1,0 +1,79 @@
+"""Keep-alive current of knit_buf's base stage against the chain's jitter."""
+
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import buf_chain  # noqa: E402
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+
+# corners as signoff/corners.toml gives them: process libraries, temperature, vdd
+CORNERS = {"tt": ("typ", 27, 4.2), "ss": ("wcs", 100, 4.074)}
+
+# keep-alive currents in mA, each in place of the drawn resistors
+CURRENTS = (0.0, 0.05, 0.1, 0.2)
+
+KEEP_LINE = re.compile(r"^X\S+ (cascode_[pn])\S* (VEE\S*) \S+ rppd .*$", re.M)
+
+
+def header(corner, path):
+    """A model header for one corner."""
+    process, temperature, vdd = CORNERS[corner]
+    path.write_text("\n".join([
+        f"* {corner}",
+        f".lib {MODELS}/cornerRES.lib res_{process}",
+        f".lib {MODELS}/cornerCAP.lib cap_{process}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{process}",
+        f".temp {temperature}",
+        f".param vdd={vdd}",
+        ""]))
+    return path
+
+
+def netlist(source, current, path):
+    """The extracted knit_buf with each keep-alive resistor replaced by an
+    ideal current of the given size, or left out at zero."""
+    text = source.read_text()
+    found = KEEP_LINE.findall(text)
+    if len(found) != 2:
+        raise SystemExit(f"keep_alive: {source} holds {len(found)} keep-alive resistors, not two")
+    replacement = (lambda match: f"IKEEP_{match.group(1)[-1].upper()} {match.group(1)} {match.group(2)} {current}m") if current else ""
+    path.write_text(KEEP_LINE.sub(replacement, text))
+    return path
+
+
+def run(task):
+    corner, current, source, work = task
+    folder = work / f"{corner}_{current:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text((work / ".spiceinit").read_text())
+    pattern = buf_chain.make_pattern(buf_chain.DDJ_RATE_GBPS)
+    cells = netlist(source, current, folder / "knit_buf.spice")
+    waveform, cpu = buf_chain.simulate("knit_buf", pattern, header(corner, folder / "header.spice"), cells, folder)
+    result = buf_chain.analyse(pattern, buf_chain.read_waveform(waveform, pattern.stop), True)
+    return corner, current, result.jitter["ddj"], cpu
+
+
+def main():
+    source = ROOT / "build" / "extracted" / "knit_buf.spice"
+    work = ROOT / "build" / "review" / "keep_alive"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(Path(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n")
+    tasks = [(corner, current, source, work) for corner in CORNERS for current in CURRENTS]
+    print(f"keep_alive: {source.relative_to(ROOT)}, keep-alive resistors replaced by ideal currents, "
+          f"PRBS7 at {buf_chain.DDJ_RATE_GBPS} Gb/s, figures at stage {buf_chain.MEASURED_STAGE}", flush=True)
+    unit = 1e-9 / buf_chain.DDJ_RATE_GBPS
+    with ThreadPoolExecutor(3) as pool:
+        for corner, current, ddj, cpu in pool.map(run, tasks):
+            print(f"{corner} keep-alive {current:4.2f} mA: ddj {ddj * 1e12:.3f} ps, {ddj / unit:.4f} UI ({cpu:.0f} CPU s)", flush=True)
+
+
+if __name__ == "__main__":
+    main()

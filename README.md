@@ -64,8 +64,11 @@ Every slice signs off on its extracted netlist with wiring resistance. Its
 current-density rows come from the project's own check,
 benches/density_check.py, which reads the slice's layout and the terminal
 currents of an operating-point run at each corner, because neither the kit's
-DRC nor `signoff` checks current density. doc/spec.rst states its method and
-limits.
+DRC nor `signoff` checks current density. benches/balance_check.py compares
+the wiring of the two halves of every differential pair on that netlist, and
+benches/buf_chain.py runs five knit_buf in a chain with PRBS7 for the
+jitter, toggle-rate and follower rows. doc/spec.rst states each method and
+its limits.
 
 The plan names klayout-pex for the resistance extraction of SEL_F and the
 macro. It installs here only under Python 3.12, and nothing built so far
