@@ -631,6 +631,11 @@ def match_devices(cell, layout, graph, devices):
     first_circuit = first.circuit_by_name(cell.upper())
     second_circuit = second.circuit_by_name(cell.upper())
     for net, name in names.items():
+        # a pin that no device joins, such as VBT passing through a slice
+        # that does not use it, has nothing to match
+        if net not in first_nets:
+            print(f"density_check: pin {name} joins no device; nothing to match", flush=True)
+            continue
         other = second_circuit.net_by_name(name.upper())
         if other is None:
             raise CheckError(f"pin {name} has no net in the extracted netlist")

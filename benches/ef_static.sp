@@ -4,7 +4,7 @@
 VCC VCC 0 {vdd}
 VEE VEE 0 0
 
-* fixtures, and the tail bias from the replica of a 1 mA tail
+* fixtures, and VBT from the replica, which knit_ef passes through unused
 .include benches/fixtures.sp
 XREPLICA VBT VCC VEE replica
 
@@ -22,8 +22,8 @@ X1 A A_N Y Y_N VCC VEE VBT knit_ef
 XLOAD Y Y_N VCC follower_load
 
 .save v(Y) v(Y_N)
-.save @q.x1.xqtail1_p.qnpn13g2[ic] @q.x1.xqtail1_n.qnpn13g2[ic]
-.save @q.x1.xqtail2_p.qnpn13g2[ic] @q.x1.xqtail2_n.qnpn13g2[ic]
+.save @q.x1.xqfollow1_p.qnpn13g2[ic] @q.x1.xqfollow1_n.qnpn13g2[ic]
+.save @q.x1.xqfollow2_p.qnpn13g2[ic] @q.x1.xqfollow2_n.qnpn13g2[ic]
 .tran 10p 100n
 
 .control
@@ -36,42 +36,40 @@ meas tran y_n_high avg v(Y_N) from=40n to=50n
 meas tran y_low avg v(Y) from=90n to=100n
 meas tran y_n_low avg v(Y_N) from=90n to=100n
 
-* tail currents in both states
-meas tran ic_xqtail1_p_high avg @q.x1.xqtail1_p.qnpn13g2[ic] from=40n to=50n
-meas tran ic_xqtail1_n_high avg @q.x1.xqtail1_n.qnpn13g2[ic] from=40n to=50n
-meas tran ic_xqtail2_p_high avg @q.x1.xqtail2_p.qnpn13g2[ic] from=40n to=50n
-meas tran ic_xqtail2_n_high avg @q.x1.xqtail2_n.qnpn13g2[ic] from=40n to=50n
-meas tran ic_xqtail1_p_low avg @q.x1.xqtail1_p.qnpn13g2[ic] from=90n to=100n
-meas tran ic_xqtail1_n_low avg @q.x1.xqtail1_n.qnpn13g2[ic] from=90n to=100n
-meas tran ic_xqtail2_p_low avg @q.x1.xqtail2_p.qnpn13g2[ic] from=90n to=100n
-meas tran ic_xqtail2_n_low avg @q.x1.xqtail2_n.qnpn13g2[ic] from=90n to=100n
+* follower currents in both states
+meas tran ic_xqfollow1_p_high avg @q.x1.xqfollow1_p.qnpn13g2[ic] from=40n to=50n
+meas tran ic_xqfollow1_p_low avg @q.x1.xqfollow1_p.qnpn13g2[ic] from=90n to=100n
+meas tran ic_xqfollow1_n_high avg @q.x1.xqfollow1_n.qnpn13g2[ic] from=40n to=50n
+meas tran ic_xqfollow1_n_low avg @q.x1.xqfollow1_n.qnpn13g2[ic] from=90n to=100n
+meas tran ic_xqfollow2_p_high avg @q.x1.xqfollow2_p.qnpn13g2[ic] from=40n to=50n
+meas tran ic_xqfollow2_p_low avg @q.x1.xqfollow2_p.qnpn13g2[ic] from=90n to=100n
+meas tran ic_xqfollow2_n_high avg @q.x1.xqfollow2_n.qnpn13g2[ic] from=40n to=50n
+meas tran ic_xqfollow2_n_low avg @q.x1.xqfollow2_n.qnpn13g2[ic] from=90n to=100n
 
-* name the cell for tail_check.py
+* name the cell for the tests
 echo "bench cell knit_ef"
 
 * swing at L2, positive when Y follows A
 let swing_mvppd = 1000*((y_high - y_n_high) - (y_low - y_n_low))
 echo "swing_mvppd = $&swing_mvppd"
 
-* tail currents in mA, A high
-let tail_xqtail1_p_ma = 1000*ic_xqtail1_p_high
-echo "tail_xqtail1_p_ma = $&tail_xqtail1_p_ma"
-let tail_xqtail1_n_ma = 1000*ic_xqtail1_n_high
-echo "tail_xqtail1_n_ma = $&tail_xqtail1_n_ma"
-let tail_xqtail2_p_ma = 1000*ic_xqtail2_p_high
-echo "tail_xqtail2_p_ma = $&tail_xqtail2_p_ma"
-let tail_xqtail2_n_ma = 1000*ic_xqtail2_n_high
-echo "tail_xqtail2_n_ma = $&tail_xqtail2_n_ma"
-
-* tail currents in mA, A low
-let tail_xqtail1_p_ma = 1000*ic_xqtail1_p_low
-echo "tail_xqtail1_p_ma = $&tail_xqtail1_p_ma"
-let tail_xqtail1_n_ma = 1000*ic_xqtail1_n_low
-echo "tail_xqtail1_n_ma = $&tail_xqtail1_n_ma"
-let tail_xqtail2_p_ma = 1000*ic_xqtail2_p_low
-echo "tail_xqtail2_p_ma = $&tail_xqtail2_p_ma"
-let tail_xqtail2_n_ma = 1000*ic_xqtail2_n_low
-echo "tail_xqtail2_n_ma = $&tail_xqtail2_n_ma"
+* resistor-biased follower currents in mA, one line per state
+let follower_xqfollow1_p_ma = 1000*ic_xqfollow1_p_high
+echo "follower_xqfollow1_p_ma = $&follower_xqfollow1_p_ma"
+let follower_xqfollow1_p_ma = 1000*ic_xqfollow1_p_low
+echo "follower_xqfollow1_p_ma = $&follower_xqfollow1_p_ma"
+let follower_xqfollow1_n_ma = 1000*ic_xqfollow1_n_high
+echo "follower_xqfollow1_n_ma = $&follower_xqfollow1_n_ma"
+let follower_xqfollow1_n_ma = 1000*ic_xqfollow1_n_low
+echo "follower_xqfollow1_n_ma = $&follower_xqfollow1_n_ma"
+let follower_xqfollow2_p_ma = 1000*ic_xqfollow2_p_high
+echo "follower_xqfollow2_p_ma = $&follower_xqfollow2_p_ma"
+let follower_xqfollow2_p_ma = 1000*ic_xqfollow2_p_low
+echo "follower_xqfollow2_p_ma = $&follower_xqfollow2_p_ma"
+let follower_xqfollow2_n_ma = 1000*ic_xqfollow2_n_high
+echo "follower_xqfollow2_n_ma = $&follower_xqfollow2_n_ma"
+let follower_xqfollow2_n_ma = 1000*ic_xqfollow2_n_low
+echo "follower_xqfollow2_n_ma = $&follower_xqfollow2_n_ma"
 .endc
 
 .end

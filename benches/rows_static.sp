@@ -8,8 +8,8 @@ VEE VEE 0 0
 .include benches/fixtures.sp
 
 * tail bias, one replica for each row of an array
-* A replica serves at most 12 mA of tails, and a row holds 7 mA (knit_buf 3,
-* knit_ef 4) or 6 mA (two knit_buf). The extracted array has one VBT port for
+* A replica serves at most 12 mA of tails, and a row holds 3 mA (knit_buf 3,
+* knit_ef none) or 6 mA (two knit_buf). The extracted array has one VBT port for
 * the VBT tracks of both rows, so two replicas in parallel on it give each row
 * the bias of its own replica.
 XREPLICA_VCC_ROWS_0 VCC_ROWS_VBT VCC VEE replica

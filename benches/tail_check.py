@@ -82,14 +82,16 @@ def read_design(cell, schematic=None):
 
 
 def main():
-    # inputs
+    # inputs; a schematic given as the one argument stands in for the cell's own
     if "SIGNOFF_DIR" not in os.environ:
         fail("SIGNOFF_DIR is not set")
+    if len(sys.argv) > 2:
+        fail("usage: tail_check.py [SCHEMATIC]")
     log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     if not log.is_file():
         fail(f"{log} is missing")
     cell, tails = read_log(log)
-    design = read_design(cell)
+    design = read_design(cell, Path(sys.argv[1]) if len(sys.argv) > 1 else None)
 
     # both lists must name the same tails
     missing = sorted(set(design) - set(tails))

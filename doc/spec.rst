@@ -506,6 +506,11 @@ knit_ef
 ~~~~~~~
 
 Two follower stages take the line to L2 for taps that are no knit input.
+Both stages are biased by resistors to VEE, as knit_buf's followers are.
+knit_ef has no tail source, because over the operating range the collector
+of a tail three VBE below the line leaves the window that the VCE and VBC
+limits above allow, with a VCE of up to 1.605 V and a VBC of up to +0.270 V
+that leaves no margin to +0.3 V (``doc/review/ef_headroom/output.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -517,18 +522,28 @@ Two follower stages take the line to L2 for taps that are no knit input.
      - 100 ohm a side
      - line load
    * - first followers
-     - Nx = 1, 1 mA
-     - collectors at VCC
+     - Nx = 1, about 1 mA
+     - collectors at VCC, biased by rppd 1.4 um by 17.28 um to VEE. Rows
+       ``ef_follower1_p`` and ``ef_follower1_n`` bound the current.
+   * - collector diode
+     - Nx = 2
+     - under both second followers' collectors, so that their VCE stays under
+       1.6 V
    * - second followers
-     - Nx = 1, 1 mA
-     - collectors under one shared diode, Nx = 2, so that VCE stays under 1.6 V
-   * - tails
-     - Nx = 1, 1 mA, four
-     - two collector diodes under each first follower, one under each second
+     - Nx = 2, about 2 mA
+     - biased by rppd 2.2 um by 9.7 um to VEE. The length puts the current
+       about midway in the window of rows ``ef_follower2_p`` and
+       ``ef_follower2_n`` at tt, ss and ff, and the width carries the fast
+       corner's current with the current-density check's allowance.
 
-knit_ef's output pins are Metal4 column ports above the tracks, on the grid
-lines that the port table gives and off every line track, so abutment never
-joins the output to a line input. It stands last in knit_row5.
+A follower's current spreads with rppd, VEE, temperature and the level of
+its input, and the rows hold it in both input states at every corner.
+
+knit_ef's output pins are Metal4 column ports on the grid lines that the port
+table gives, just above the second followers' emitters, below the tracks and
+off every line track, so abutment never joins the output to a line input.
+You reach them along their grid lines from the VCC edge. VBT passes through
+knit_ef on its track, and no device uses it. It stands last in knit_row5.
 
 knit_buf
 ~~~~~~~~

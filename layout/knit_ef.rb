@@ -6,184 +6,253 @@ require_relative "knit_frame"
 out = $out || "build/gds/knit_ef.gds"
 s = Knit::Slice::new("knit_ef", 9)
 upper = Knit::UPPER_ROW
-row0 = Knit::TAIL_ROW
-row1 = row0 + Knit::ROW_PITCH
-row2 = row1 + Knit::ROW_PITCH
+lower = Knit::LOWER_ROW
+middle = s.width / 2.0
 
-# Currents
+# Currents in mA
 
-# each tail and follower carries 1 mA and the collector diode both
-# followers' 2 mA; wires and vias are drawn for a quarter more, which
-# covers the 10 % that a tail may be off and leaves a margin
+# Each path is drawn for the largest current that its specification rows
+# allow, times a margin, as knit_buf's are: a first follower 1.25 mA, a
+# second follower 2.5 mA, and the collector diode both second followers.
+# The margin covers the current-density check's own 10 % allowance.
 margin = 1.25
-follower = 1.0 * margin
-shared = 2.0 * margin
+first_current = margin * 1.25
+second_current = margin * 2.5
+diode_current = 2 * second_current
 
 # base currents, a few uA, and the ring, which carries none
 bias = 0.1
 
-# Metal2 kept from an emitter stripe, which the PCell draws, at the space
-# beside a wide line
-clear = Knit::WIDE_SPACE["Metal2"]
+# Drawing helpers
+
+PITCH = Knit::CUT_SIZE["Via1"] + Knit::CUT_SPACE["Via1"]
+
+# the centre of a box, on the grid
+def centre(box)
+  [Knit.snap(box.center.x), Knit.snap(box.center.y)]
+end
+
+# a nested feed on an rppd head, its cuts clear of the body: `inward`
+# points from the head to the body, `across` cuts span the head's width
+def head_feed(s, head, inward, from, to, current, across:, deep: 2)
+  dx, dy = inward
+  body = dx != 0 ? (dx > 0 ? head.right + 0.13 : head.left - 0.13) : (dy > 0 ? head.top + 0.13 : head.bottom - 0.13)
+
+  # the inner cut keeps 0.025 um of pad clear of the body
+  clear = 0.025 + 0.05 + Knit::CUT_SIZE["Via1"] / 2.0
+  middle = body - (dx + dy) * (clear + PITCH * (deep - 1) / 2.0)
+  columns, rows = dx != 0 ? [deep, across] : [across, deep]
+  x, y = dx != 0 ? [middle, head.center.y] : [head.center.x, middle]
+  s.nested_feed(Knit.snap(x), Knit.snap(y), from, to, current, columns: columns, rows: rows)
+end
+
+# how far the centre of a head feed `deep` cuts deep stands off the body
+def head_reach(deep)
+  0.025 + 0.05 + Knit::CUT_SIZE["Via1"] / 2.0 + PITCH * (deep - 1) / 2.0
+end
+
+# the lower pad of a feed, [width, height]
+def feed_pad(cut, current)
+  columns, rows = Knit.array_for(Knit.cuts_for(cut, current))
+  pitch = Knit::CUT_SIZE[cut] + Knit::CUT_SPACE[cut]
+  [columns, rows].map { |n| Knit::CUT_SIZE[cut] + pitch * (n - 1) + 2 * Knit::CUT_ENCLOSURE[cut][0] }
+end
+
+# Halves
+
+# The P half is drawn left of the middle and the N half as its mirror image
+# about it, so that the two halves of every pair see the same wiring. `at`
+# gives the x of a point of the P half on either side; npn13G2 and rppd
+# PCells are placed so that their outlines mirror.
+sides = { p: 1, n: -1 }
+at = ->(side, x) { side == :p ? x : s.width - x }
 
 # Columns
 
-# each side has a first-follower column (two shift diodes over a tail) and
-# an output column (one shift diode over a tail); the lanes that come down
-# from the upper row land on the top device of each column
-first_p = 9.2
-out_p, out_n = s.column_x("Y")
-first_n = 35.8
-middle = s.width / 2.0
+# first followers in the upper row, sharing one leg of their substrate
+# rings, their emitters straight above the resistors that bias them
+first_x = middle - Knit::RING_ABUT / 2.0
+
+# second followers in the lower row, their emitters under the output
+# columns, clear of the collector diode's ring between them
+out_x = s.column_x("Y")[0]
+second_x = 14.0
+raise "knit_ef: Y's column misses the second follower's emitter" if (out_x - second_x).abs > Knit::NPN_PITCH
+
+# a substrate ring reaches this far past the outer emitters of its npn13G2;
+# the second followers' rings keep 0.35 um from the diode's, since the
+# followers lie mirrored and their rings would not meet the diode's leg
+ring_reach = (Knit::RING_ABUT + 0.5) / 2.0
+ring_gap = (middle - Knit::NPN_PITCH / 2.0 - ring_reach) - (second_x + Knit::NPN_PITCH / 2.0 + ring_reach)
+raise "knit_ef: the second followers' rings are #{ring_gap} um from the diode's" if ring_gap < 0.35 - 1e-9
+
+# line loads, outside the first followers
+load_x = 16.7
 
 # Devices
 
-# upper row: first followers outside, second followers and their shared
-# collector diode inside, the diode centred between them
-follow1_p = s.npn("XQFOLLOW1_P", 1, first_p - 1.6, upper)
-follow2_p = s.npn("XQFOLLOW2_P", 1, out_p - 1.6, upper)
-collector = s.npn("XQCOLLECTOR", 2, middle - Knit::NPN_PITCH / 2.0, upper)
-follow2_n = s.npn("XQFOLLOW2_N", 1, out_n + 1.6, upper)
-follow1_n = s.npn("XQFOLLOW1_N", 1, first_n + 1.6, upper)
+# upper row: the first followers
+first = {}
+sides.each_key do |side|
+  first[side] = s.npn("XQFOLLOW1_#{side.upcase}", 1, at.(side, first_x), upper)
+end
 
-# lower rows: diode columns over the tails, rings shared
-shift1a_p = s.npn("XQSHIFT1A_P", 1, first_p, row2)
-shift1b_p = s.npn("XQSHIFT1B_P", 1, first_p, row1)
-shift2_p = s.npn("XQSHIFT2_P", 1, out_p, row1)
-shift2_n = s.npn("XQSHIFT2_N", 1, out_n, row1)
-shift1b_n = s.npn("XQSHIFT1B_N", 1, first_n, row1)
-shift1a_n = s.npn("XQSHIFT1A_N", 1, first_n, row2)
-tail1_p = s.npn("XQTAIL1_P", 1, first_p, row0)
-tail2_p = s.npn("XQTAIL2_P", 1, out_p, row0)
-tail2_n = s.npn("XQTAIL2_N", 1, out_n, row0)
-tail1_n = s.npn("XQTAIL1_N", 1, first_n, row0)
+# lower row: the collector diode in the middle, the second followers
+# beside it, mirrored so that their collectors face COLLECTOR below
+diode = s.npn("XQCOLLECTOR", 2, middle - Knit::NPN_PITCH / 2.0, lower)
+second = {}
+sides.each_key do |side|
+  second[side] = s.npn("XQFOLLOW2_#{side.upcase}", 2, at.(side, second_x) - Knit::NPN_PITCH / 2.0, lower, mirror: true)
+end
 
-# resistors, mirrored about the middle
-tail_res1_p = s.rppd("XRTAIL1_P", 1.0, 1.0, 4.0, 1.6)
-tail_res2_p = s.rppd("XRTAIL2_P", 1.0, 1.0, 19.0, 1.6)
-tail_res2_n = s.rppd("XRTAIL2_N", 1.0, 1.0, 25.0, 1.6)
-tail_res1_n = s.rppd("XRTAIL1_N", 1.0, 1.0, 40.0, 1.6)
+# Resistors over the VEE rail: XRFOLLOW1 above VBT, XRFOLLOW2 below it,
+# each with its signal end under the wire that comes down to it
+first_width, first_length = 1.4, 17.28
+second_width, second_length = 2.2, 9.7
+first_res = {}
+second_res = {}
+first_deep, second_deep = 2, 2
+sides.each_key do |side|
+  # the P half's resistor ends at the right, the N half's at the left
+  first_end = first_x - head_reach(first_deep)
+  second_end = out_x - head_reach(second_deep)
+  first_left = side == :p ? first_end - first_length : s.width - first_end
+  second_left = side == :p ? second_end - second_length : s.width - second_end
+  first_res[side] = s.rppd("XRFOLLOW1_#{side.upcase}", first_width, first_length, first_left, 4.4, lying: true)
+  second_res[side] = s.rppd("XRFOLLOW2_#{side.upcase}", second_width, second_length, second_left, 1.1, lying: true)
+end
 
 # Input lines A and A_N on track pair 0
 
-s.line_input("A", follow1_p, follow1_n, x: [3.35, 10.94])
+p_y, n_y = s.line_input("A", first[:p], first[:n], x: [load_x, at.(:n, load_x)])
 
-# Collector bars
+# The A track runs on past its load and its follower as an open stub, up to
+# the N load's lane, so that A and A_N carry about the same Metal2.
+half_track = Knit::TRACK_WIDTH / 2.0
+stub_end = at.(:n, load_x) - half_track - Knit::WIDE_SPACE["Metal2"]
+s.rect("Metal2", 0.0, p_y - half_track, stub_end, p_y + half_track)
 
-# A current leaves or enters a collector strip through a via row onto a
-# bar. A Metal2 bar stays clear of the emitter stripe below the strip, and
-# a Metal3 bar lies on the row, which keeps Metal2 low where a track passes
-# above the device. A diode's base comes up a side lane onto the bar.
-collector_bar = lambda do |device, current, side = nil, metal: "Metal2"|
-  row = s.strip_feed(device.collector, "Metal1", metal, current)
-  x = row.center.x
-  y = row.center.y
-  half = row.width / 2.0
-  y = device.emitter.top + clear + Knit.width_for(metal, current) / 2.0 if metal == "Metal2"
-  ends = [x - half, x + half]
-  if side
-    s.run(device.base, side)
-    s.conductor("Metal1", bias, [side, device.base.bottom], [side, y])
-    s.feed(side, y, "Metal1", metal, bias)
-    ends += [side - 0.2, side + 0.2]
-  end
-  s.conductor(metal, current, [ends.min, y], [ends.max, y])
-  [x, y]
+# The N follower's base lane crosses under the A track to reach A_N, so the
+# P follower's lane runs on under A_N as an open stub, as wide as the lanes
+# and as far as the N lane's 0.4 um landing pad
+s.wire("Metal1", 0.4, [first[:p].x, p_y], [first[:p].x, n_y - 0.2])
+
+# First followers FOLLOW1_P and FOLLOW1_N
+
+# collector through a cut row up to Metal2, and up to the rail on a feed of
+# its own; emitter up to Metal4, straight down onto the far end of its
+# resistor
+first_wire = {}
+sides.each_key do |side|
+  device = first[side]
+  row = s.strip_feed(device.collector, "Metal1", "Metal2", first_current)
+  tap = s.nested_feed(device.x, Knit::VCC_RAIL[0] + 2.0, "Metal2", "TopMetal2", first_current, columns: 3, rows: 2)
+  s.wire("Metal2", [row.width, tap.width, Knit.width_for("Metal2", first_current)].max, [device.x, row.bottom],
+         [device.x, tap.top])
+
+  emitter = centre(device.emitter)
+  pad = s.nested_feed(*emitter, "Metal2", "Metal4", first_current, columns: 2, rows: 2)
+  head = side == :p ? first_res[side].right : first_res[side].left
+  end_box = head_feed(s, head, [-sides[side], 0], "Metal1", "Metal4", first_current, across: 3, deep: first_deep)
+  width = [Knit.width_for("Metal4", first_current), end_box.width, pad.width].max
+  s.wire("Metal4", width, [emitter[0], pad.top], [emitter[0], end_box.bottom])
+  first_wire[side] = emitter[0]
 end
 
-# Diode columns
+# Second followers Y and Y_N
 
-# each column from the top: a lane from the upper row lands on the first
-# device's Metal3 bar; each emitter comes down on Metal2 onto the bar of
-# the device below
-columns = {
-  first_p => [[shift1a_p, -1.6], [shift1b_p, -1.6], [tail1_p, nil]],
-  out_p => [[shift2_p, 1.6], [tail2_p, nil]],
-  out_n => [[shift2_n, -1.6], [tail2_n, nil]],
-  first_n => [[shift1a_n, 1.6], [shift1b_n, 1.6], [tail1_n, nil]],
-}
-landing = {}
-columns.each do |column, devices|
-  above = nil
-  devices.each do |device, offset|
-    side = offset && device.x + offset
-    if above
-      x, y = collector_bar.call(device, follower, side)
-      s.conductor("Metal2", follower, [x, above.emitter.bottom + 0.1], [x, y])
-    else
-      _, landing[column] = collector_bar.call(device, follower, side, metal: "Metal3")
-    end
-    above = device
-  end
+# emitter up to Metal4 on the output column, down onto the far end of
+# XRFOLLOW2, and up to the pin just above the emitter. Magic's extraction
+# starts a net at its label and gives the npn13G2 terminals no wire, so a
+# pin far from the emitter would put that wire in series with XRFOLLOW2.
+sides.each_key do |side|
+  device = second[side]
+  x = at.(side, out_x)
+  emitter_y = Knit.snap(device.emitter.center.y)
+  pad = s.nested_feed(x, emitter_y, "Metal2", "Metal4", second_current, columns: 3, rows: 3)
+  head = side == :p ? second_res[side].right : second_res[side].left
+  end_box = head_feed(s, head, [-sides[side], 0], "Metal1", "Metal4", second_current, across: 5, deep: second_deep)
+  width = [Knit.width_for("Metal4", second_current), end_box.width, pad.width].max
+  pin_y = Knit.snap(pad.top + 1.0)
+  s.wire("Metal4", width, [x, pin_y + 0.8], [x, end_box.bottom])
+  s.column_pin(side == :p ? "Y" : "Y_N", pin_y)
 end
 
-# Upper row
-
-# emitters leave through Via2 arrays on their stripes, low on the stripe
-# for the followers and high for the collector diode, so that the lanes
-# down to the columns pass under the collector diode's wiring
-emitter_y = upper - 0.3
-shared_y = upper + 0.25
-feed_y = 43.5
-
-# first followers: collector up to VCC, emitter down its column; the
-# second follower's base joins the column lane
-[[follow1_p, follow2_p, first_p], [follow1_n, follow2_n, first_n]].each do |first, second, column|
-  x, y = collector_bar.call(first, follower)
-  s.conductor("Metal2", follower, [x, y], [x, feed_y + Knit.width_for("Metal2", follower) / 2.0])
-  s.vcc_tap(x, feed_y, current: follower, from: "Metal2")
-  s.feed(first.x, emitter_y, "Metal2", "Metal3", follower)
-  s.conductor("Metal3", follower, [first.x, emitter_y], [column, emitter_y], [column, landing[column]])
-  s.run(second.base, column)
-  s.feed(column, second.base.center.y, "Metal1", "Metal3", bias)
+# second follower bases from FOLLOW1: the base strip runs out beside the
+# device, up to Metal3 and across to a cut onto FOLLOW1's Metal4
+edge = second[:p].right_edge
+sides.each_key do |side|
+  device = second[side]
+  base_y = device.base.center.y
+  tap_x = at.(side, edge + 1.3)
+  s.run(device.base, at.(side, edge + 1.5))
+  s.stack(tap_x, base_y, "Metal1", "Metal3")
+  s.conductor("Metal3", bias, [tap_x, base_y], [first_wire[side], base_y])
+  s.stack(first_wire[side], base_y, "Metal3", "Metal4")
 end
 
-# second followers: emitter down the output column
-[[follow2_p, out_p], [follow2_n, out_n]].each do |second, column|
-  s.feed(second.x, emitter_y, "Metal2", "Metal3", follower)
-  s.conductor("Metal3", follower, [second.x, emitter_y], [column, emitter_y], [column, landing[column]])
+# Collector diode and COLLECTOR
+
+# The diode's emitter takes a Metal2 plate, as wide as its stripe, down
+# onto a Metal3 bar below the row that carries both second followers'
+# current; each second follower's collector leaves through a cut row onto
+# a Metal2 plate that comes down onto the same bar.
+bar_height = Knit.width_for("Metal3", diode_current)
+bar_top = 11.73
+bar_y = Knit.snap(bar_top - bar_height / 2.0)
+
+# the diode's array is 6 by 3 cuts, since one of 4 by 4 needs the wider
+# spacing of large arrays
+diode_emitter = diode.emitter
+diode_pad = s.nested_feed(middle, bar_y, "Metal2", "Metal3", diode_current, columns: 6, rows: 3)
+s.rect("Metal2", diode_emitter.left, diode_pad.bottom, diode_emitter.right, diode_emitter.top)
+ends = []
+sides.each_key do |side|
+  device = second[side]
+  row = s.strip_feed(device.collector, "Metal1", "Metal2", second_current)
+  pad = feed_pad("Via2", second_current)
+  x = Knit.snap(row.center.x)
+  s.rect("Metal2", row.left, bar_y - pad[1] / 2.0, row.right, row.top)
+  s.feed(x, bar_y, "Metal2", "Metal3", second_current)
+  ends << x - sides[side] * row.width / 2.0
+end
+s.wire("Metal3", bar_height, [ends.min, bar_y], [ends.max, bar_y])
+
+# diode collector through two cut rows up to Metal5, and a Metal5 strap as
+# wide as the rows up to the rail
+row = s.strip_feed(diode.collector, "Metal1", "Metal5", diode_current, rows: 2)
+tap_y = 48.0
+tap_top = tap_y + feed_pad("TopVia1", diode_current)[1] / 2.0
+s.rect("Metal5", row.left, row.bottom, row.right, tap_top)
+s.vcc_tap(middle, tap_y, current: diode_current, from: "Metal5")
+
+# diode base: the strip runs out on both sides, up past the collector and
+# in to one small stack under the strap, so that the collector strip
+# carries no base current sideways
+base_y = Knit.snap(row.top + 0.8)
+sides.each_key do |side|
+  lane_x = at.(side, diode.left_edge - 0.35)
+  s.run(diode.base, at.(side, diode.left_edge - 0.55))
+  s.wire("Metal1", 0.4, [lane_x, diode.base.bottom], [lane_x, base_y], [middle, base_y])
+end
+s.stack(middle, base_y, "Metal1", "Metal5")
+
+# Supplies
+
+# VEE: each resistor's near end into the rail on its own feed
+sides.each_key do |side|
+  vee_end = ->(resistor) { side == :p ? resistor.left : resistor.right }
+  head_feed(s, vee_end.(first_res[side]), [sides[side], 0], "Metal1", "TopMetal1", first_current, across: 3)
+  head_feed(s, vee_end.(second_res[side]), [sides[side], 0], "Metal1", "TopMetal1", second_current, across: 5)
 end
 
-# collector diode: collector and base up to VCC, one emitter array for
-# each second follower's collector
-x, y = collector_bar.call(collector, shared, collector.x - 1.6)
-s.conductor("Metal2", shared, [x, y], [x, feed_y + Knit.width_for("Metal2", shared) / 2.0])
-s.vcc_tap(x, feed_y, current: shared, from: "Metal2")
-[[collector.x, follow2_p], [collector.x + Knit::NPN_PITCH, follow2_n]].each do |emitter_x, second|
-  s.feed(emitter_x, shared_y, "Metal2", "Metal3", follower)
-  strip_x, strip_y = collector_bar.call(second, follower, metal: "Metal3")
-  s.conductor("Metal3", follower, [emitter_x, shared_y], [emitter_x, strip_y], [strip_x, strip_y])
-end
-
-# Outputs Y and Y_N
-
-# Metal4 pins above the tracks, off every line track, on the column lanes
-pin_y = Knit::TRACKS[0][0] + Knit::TRACK_WIDTH / 2.0 + 0.8
-[["Y", out_p], ["Y_N", out_n]].each do |name, x|
-  s.stack(x, pin_y, "Metal3", "Metal4")
-  s.column_pin(name, pin_y)
-end
-
-# Tails DEGEN1, DEGEN2 and VBT
-
-# each emitter runs on Metal2 to the head of its resistor; the foot has
-# its own stack into the VEE rail, so that no tail current runs along the
-# ring. Each stack sits over its pad, off the resistor body.
+# VBT passes through: no device of knit_ef uses it
 s.vbt_track
-[[tail1_p, tail_res1_p], [tail2_p, tail_res2_p], [tail2_n, tail_res2_n], [tail1_n, tail_res1_n]].each do |tail, resistor|
-  x = resistor.x + resistor.width / 2.0
-  edge = x < tail.x ? tail.emitter.left + 0.1 : tail.emitter.right - 0.1
-  head_y = resistor.top.bottom + 0.25
-  s.feed(x, head_y, "Metal1", "Metal2", follower)
-  s.conductor("Metal2", follower, [edge, row0], [x, row0], [x, head_y])
-  s.vee_tap(x, resistor.bottom.top - 0.25, current: follower)
-  s.stack(tail.x, Knit::VBT_Y, "Metal1", "Metal3", 3, 1, tight: true)
-end
 
 # Ring
 
 # tie the ring to the VEE rail in three places
-[2.0, middle, 42.0].each do |x|
+[2.0, middle, at.(:n, 2.0)].each do |x|
   s.conductor("Metal1", bias, [x, 0.0], [x, 1.6])
   s.vee_tap(x, 1.6, current: bias)
 end

@@ -27,7 +27,10 @@ SWING_MVPPD = 2 * LINE_CURRENT_MA * LINE_LOAD_OHM
 
 # The 5 % covers the current gain of switch and base stage and the self-heating
 # of the followers, and still catches a factor of 2 or a swapped sense.
-SWING_TOLERANCE = 0.05
+# knit_ef's two resistor-biased followers carry currents that follow the
+# line, so their VBE take about 5 % of the swing at tt, and self-heating
+# about 1 % more; 8 % covers both.
+SWING_TOLERANCE = {"knit_buf": 0.05, "knit_ef": 0.08}
 
 # A tail of Nx emitters copies the replica's reference current Nx times,
 # with RE scaled alike; Nx comes from the schematic, the reference from
@@ -39,12 +42,17 @@ REPLICA_MA = float(REFERENCE.group(1))
 # cooler than the tails.
 TAIL_TOLERANCE = 0.03
 
-# the static bench of each built slice: every bench of signoff/knit.toml
-# whose post script is tail_check.py, with the cell its deck names
-STATIC = [bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "knit.toml").read_text())["bench"]
-          if "tail_check.py" in bench.get("post", "")]
-BENCHES = {bench: re.search(r'echo "bench cell (\w+)"', (ROOT / "benches" / f"{bench}.sp").read_text()).group(1)
-           for bench in STATIC}
+# the static bench of each built slice: every deck of signoff/knit.toml that
+# names its cell on a 'bench cell' line, and those of them whose post script
+# is tail_check.py
+DECKS = [bench for bench in tomllib.loads((ROOT / "signoff" / "knit.toml").read_text())["bench"] if "deck" in bench]
+BENCHES = {bench["name"]: match.group(1) for bench in DECKS
+           if (match := re.search(r'echo "bench cell (\w+)"', (ROOT / bench["deck"]).read_text()))}
+TAILED = [bench["name"] for bench in DECKS if "tail_check.py" in bench.get("post", "")]
+
+# knit_ef as it was, with four tails on VBT, for tail_check's cases of
+# several tails
+TAILS_SCHEMATIC = ROOT / "tests" / "cases" / "headroom" / "knit_ef_tails.cdl"
 
 
 def emitters(cell, device):
@@ -67,49 +75,60 @@ def figures(text):
     return found
 
 
-def run_tail_check(log_text, folder):
+def run_tail_check(log_text, folder, schematic=None):
     """Run tail_check.py as signoff would, on a run.log in folder."""
     (folder / "run.log").write_text(log_text)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(TAIL_CHECK)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(TAIL_CHECK)] + ([str(schematic)] if schematic else []), cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
 
 
 # tail_check on written cases
 
-@pytest.mark.parametrize("case, error_pct, worst", [
-    ("buf_over", 10.333, "xqtail"),
-    ("buf_under", 10.333, "xqtail"),
-    ("buf_inside", 9.667, "xqtail"),
-    ("ef_worst_first", 12.0, "xqtail1_p"),
-    ("ef_worst_last", 12.0, "xqtail2_n"),
+@pytest.mark.parametrize("case, error_pct, worst, schematic", [
+    ("buf_over", 10.333, "xqtail", None),
+    ("buf_under", 10.333, "xqtail", None),
+    ("buf_inside", 9.667, "xqtail", None),
+    ("ef_worst_first", 12.0, "xqtail1_p", TAILS_SCHEMATIC),
+    ("ef_worst_last", 12.0, "xqtail2_n", TAILS_SCHEMATIC),
 ])
-def test_tail_error(case, error_pct, worst, tmp_path):
+def test_tail_error(case, error_pct, worst, schematic, tmp_path):
     print(f"tail_check on {case}")
-    result = run_tail_check((CASES / f"{case}.txt").read_text(), tmp_path)
+    result = run_tail_check((CASES / f"{case}.txt").read_text(), tmp_path, schematic)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert figures(result.stdout)["tail_error_pct"] == [pytest.approx(error_pct, abs=1e-3)]
     assert f"worst tail {worst}:" in result.stdout
 
 
-@pytest.mark.parametrize("case, message", [
-    ("ef_missing", "no current printed for xqtail2_n"),
-    ("buf_no_value", "garbled tail line"),
-    ("buf_garbled", "garbled tail line"),
-    ("buf_nan", "garbled tail line"),
-    ("buf_zero", "no tail current"),
-    ("buf_unknown", "xqdiode is no tail of the schematic"),
-    ("buf_no_cell", "names 0 cells"),
-    ("unknown_cell", "knit_nothing has no schematic"),
+@pytest.mark.parametrize("case, message, schematic", [
+    ("ef_missing", "no current printed for xqtail2_n", TAILS_SCHEMATIC),
+    ("ef_no_tail", "knit_ef.cdl has no npn13G2 with its base on VBT", None),
+    ("buf_no_value", "garbled tail line", None),
+    ("buf_garbled", "garbled tail line", None),
+    ("buf_nan", "garbled tail line", None),
+    ("buf_zero", "no tail current", None),
+    ("buf_unknown", "xqdiode is no tail of the schematic", None),
+    ("buf_no_cell", "names 0 cells", None),
+    ("unknown_cell", "knit_nothing has no schematic", None),
 ])
-def test_tail_check_fails(case, message, tmp_path):
+def test_tail_check_fails(case, message, schematic, tmp_path):
     print(f"tail_check on {case}, must fail")
-    result = run_tail_check((CASES / f"{case}.txt").read_text(), tmp_path)
+    result = run_tail_check((CASES / f"{case}.txt").read_text(), tmp_path, schematic)
     print(result.stderr)
     assert result.returncode != 0
     assert message in result.stderr
     assert "tail_error_pct" not in result.stdout
+
+
+def test_tail_check_with_two_schematics_fails(tmp_path):
+    print("tail_check with two schematics, must fail")
+    (tmp_path / "run.log").write_text((CASES / "buf_inside.txt").read_text())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(TAIL_CHECK), str(TAILS_SCHEMATIC), str(TAILS_SCHEMATIC)], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
 
 
 def test_tail_check_without_log(tmp_path):
@@ -168,19 +187,26 @@ def outputs(tmp_path_factory):
 @pytest.mark.parametrize("bench", BENCHES)
 def test_swing_and_sense(bench, outputs):
     found = figures(outputs[bench])
+    tolerance = SWING_TOLERANCE[BENCHES[bench]]
     swing = found["swing_mvppd"][0]
     print(f"{bench}: swing {swing:.1f} mVppd, calculated {SWING_MVPPD:.0f} mVppd")
-    assert swing == pytest.approx(SWING_MVPPD, rel=SWING_TOLERANCE)
+    assert swing == pytest.approx(SWING_MVPPD, rel=tolerance)
 
     # check that Y is high when A is high, by half the swing in each state
     high = found["y_high"][0] - found["y_n_high"][0]
     low = found["y_low"][0] - found["y_n_low"][0]
     print(f"{bench}: Y - Y_N is {1000 * high:.1f} mV with A high, {1000 * low:.1f} mV with A low")
-    assert 1000 * high == pytest.approx(SWING_MVPPD / 2, rel=SWING_TOLERANCE)
-    assert 1000 * low == pytest.approx(-SWING_MVPPD / 2, rel=SWING_TOLERANCE)
+    assert 1000 * high == pytest.approx(SWING_MVPPD / 2, rel=tolerance)
+    assert 1000 * low == pytest.approx(-SWING_MVPPD / 2, rel=tolerance)
 
 
-@pytest.mark.parametrize("bench", BENCHES)
+def test_every_static_bench_is_found():
+    print(f"static benches {BENCHES}, with tail_check {TAILED}")
+    assert BENCHES == {"buf_static": "knit_buf", "ef_static": "knit_ef"}
+    assert TAILED == ["buf_static"]
+
+
+@pytest.mark.parametrize("bench", TAILED)
 def test_tail_currents(bench, outputs, tmp_path):
     cell = BENCHES[bench]
     found = figures(outputs[bench])
@@ -204,24 +230,39 @@ def test_tail_currents(bench, outputs, tmp_path):
     assert figures(result.stdout)["tail_error_pct"][0] <= 100 * TAIL_TOLERANCE
 
 
-# Resistor-biased followers of knit_buf: the follower's emitter sits one VBE
-# below its base, and its rppd, sized in the schematic, is l / w x 260 ohm
-# of body plus 35 ohm um / w of contact at each end.
-FOLLOWER = re.search(r"^XRFOLLOW_P .* rppd w=(\S+)e-6 l=(\S+)e-6\s*$", (ROOT / "cells" / "knit_buf.cdl").read_text(), re.M)
-FOLLOWER_WIDTH, FOLLOWER_LENGTH = float(FOLLOWER.group(1)), float(FOLLOWER.group(2))
-FOLLOWER_RESISTOR_OHM = FOLLOWER_LENGTH / FOLLOWER_WIDTH * 260 + 2 * 35 / FOLLOWER_WIDTH
+# Resistor-biased followers: a follower's emitter sits one VBE below its
+# base, and its rppd, sized in the schematic, is l / w x 260 ohm of body plus
+# 35 ohm um / w of contact at each end. knit_ef's second followers sit two
+# VBE below the line.
 FOLLOWER_VBE = 0.85
 FOLLOWER_TOLERANCE = 0.05
+FOLLOWERS = [
+    ("buf_static", "xqfollow_p", "XRFOLLOW_P", 1),
+    ("buf_static", "xqfollow_n", "XRFOLLOW_N", 1),
+    ("ef_static", "xqfollow1_p", "XRFOLLOW1_P", 1),
+    ("ef_static", "xqfollow1_n", "XRFOLLOW1_N", 1),
+    ("ef_static", "xqfollow2_p", "XRFOLLOW2_P", 2),
+    ("ef_static", "xqfollow2_n", "XRFOLLOW2_N", 2),
+]
 
 
-def test_follower_currents(outputs):
-    found = figures(outputs["buf_static"])
-    for device in ("xqfollow_p", "xqfollow_n"):
-        currents = found[f"follower_{device}_ma"]
-        assert len(currents) == 2
+def resistor_ohm(cell, name):
+    """The calculated resistance of an rppd of the cell's schematic."""
+    match = re.search(rf"^{name} .* rppd w=(\S+)e-6 l=(\S+)e-6\s*$", (ROOT / "cells" / f"{cell}.cdl").read_text(), re.M)
+    assert match, f"{name} is not in cells/{cell}.cdl"
+    width, length = float(match.group(1)), float(match.group(2))
+    return length / width * 260 + 2 * 35 / width
 
-        # base at 0 V in one state, -0.3 V in the other, to VEE at -4.2 V
-        expected = sorted(1000 * (4.2 - level - FOLLOWER_VBE) / FOLLOWER_RESISTOR_OHM for level in (0.0, 0.3))
-        print(f"buf_static: {device} {currents} mA, calculated {expected} mA")
-        for current, calculated in zip(sorted(currents), expected):
-            assert current == pytest.approx(calculated, rel=FOLLOWER_TOLERANCE)
+
+@pytest.mark.parametrize("bench, device, resistor, stages", FOLLOWERS)
+def test_follower_currents(bench, device, resistor, stages, outputs):
+    found = figures(outputs[bench])
+    currents = found[f"follower_{device}_ma"]
+    assert len(currents) == 2
+
+    # base of the first follower at 0 V in one state, -0.3 V in the other, to VEE at -4.2 V
+    ohm = resistor_ohm(BENCHES[bench], resistor)
+    expected = sorted(1000 * (4.2 - level - stages * FOLLOWER_VBE) / ohm for level in (0.0, 0.3))
+    print(f"{bench}: {device} {currents} mA, calculated {expected} mA")
+    for current, calculated in zip(sorted(currents), expected):
+        assert current == pytest.approx(calculated, rel=FOLLOWER_TOLERANCE)

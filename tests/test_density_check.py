@@ -35,9 +35,10 @@ def cuts_in(cell, layer, x, y, count):
         cell.shapes(layer).insert(box(left, bottom, left + 0.19, bottom + 0.19))
 
 
-def toy_layout(path, wire=1.0, top_cuts=1, bottom_cuts=1, second_pin=False, rppd_pads=2):
+def toy_layout(path, wire=1.0, top_cuts=1, bottom_cuts=1, second_pin=False, rppd_pads=2, pin="P", lone_pin=None):
     """An rppd whose top pad feeds pin P through a Metal1 wire, and whose
-    bottom pad sits under the VCC rail."""
+    bottom pad sits under the VCC rail; `lone_pin` names a pin on a Metal2
+    strip that no device joins."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("toy")
@@ -64,12 +65,19 @@ def toy_layout(path, wire=1.0, top_cuts=1, bottom_cuts=1, second_pin=False, rppd
     top.shapes(metal1).insert(box(0.0, 10.0, 4.5, 11.5))
     cuts_in(top, via1, 0.1, 10.4, top_cuts)
     pins = [box(0.0, 10.0, 4.5, 11.5)] + ([box(0.0, 20.0, 4.5, 21.5)] if second_pin else [])
-    for pin in pins:
-        top.shapes(metal2).insert(pin)
-        top.shapes(check.layer_of(layout, "Metal2", "pin")).insert(pin)
-        top.shapes(check.layer_of(layout, "Metal2", "text")).insert(db.DText("P", db.DTrans(pin.center().x, pin.center().y)))
+    for shape in pins:
+        top.shapes(metal2).insert(shape)
+        top.shapes(check.layer_of(layout, "Metal2", "pin")).insert(shape)
+        top.shapes(check.layer_of(layout, "Metal2", "text")).insert(db.DText(pin, db.DTrans(shape.center().x, shape.center().y)))
     if second_pin:
         top.shapes(metal2).insert(box(4.0, 10.0, 4.5, 21.5))
+
+    # a strip with a pin of its own and no device, as VBT passes a slice
+    if lone_pin:
+        strip = box(-1.0, 30.0, 4.5, 30.8)
+        top.shapes(metal2).insert(strip)
+        top.shapes(check.layer_of(layout, "Metal2", "pin")).insert(strip)
+        top.shapes(check.layer_of(layout, "Metal2", "text")).insert(db.DText(lone_pin, db.DTrans(1.0, 30.4)))
     layout.write(str(path))
     return path
 
@@ -216,6 +224,18 @@ def test_end_joint_to_a_narrow_strip_is_judged_on_the_strip(tmp_path):
 
 
 # Inputs that the check cannot judge
+
+def test_pin_that_joins_no_device_is_left_out(tmp_path):
+    print("checking that a pin on a strip with no device, such as VBT, passes the device match")
+    items = judge_toy(tmp_path, [0.3], lone_pin="VBT")
+    assert item(items, "resistor").current == pytest.approx(0.3)
+
+
+def test_pin_on_a_device_net_missing_from_the_netlist_fails(tmp_path):
+    print("checking that a pin whose device net the netlist lacks still fails")
+    with pytest.raises(check.CheckError, match="pin Q has no net"):
+        judge_toy(tmp_path, [0.3], pin="Q")
+
 
 def test_pass_through_net_fails(tmp_path):
     print("checking that a net with two pin shapes fails")
