@@ -126,12 +126,6 @@ end
 
 p_y, n_y = s.line_input("A", first[:p], first[:n], x: [load_x, at.(:n, load_x)])
 
-# The A track runs on past its load and its follower as an open stub, up to
-# the N load's lane, so that A and A_N carry about the same Metal2.
-half_track = Knit::TRACK_WIDTH / 2.0
-stub_end = at.(:n, load_x) - half_track - Knit::WIDE_SPACE["Metal2"]
-s.rect("Metal2", 0.0, p_y - half_track, stub_end, p_y + half_track)
-
 # The N follower's base lane crosses under the A track to reach A_N, so the
 # P follower's lane runs on under A_N as an open stub, as wide as the lanes
 # and as far as the N lane's 0.4 um landing pad

@@ -1,6 +1,7 @@
 """Static benches and tail_check.py."""
 
 import json
+import math
 import os
 import re
 import shutil
@@ -27,10 +28,12 @@ SWING_MVPPD = 2 * LINE_CURRENT_MA * LINE_LOAD_OHM
 
 # The 5 % covers the current gain of switch and base stage and the self-heating
 # of the followers, and still catches a factor of 2 or a swapped sense.
-# knit_ef's two resistor-biased followers carry currents that follow the
-# line, so their VBE take about 5 % of the swing at tt, and self-heating
-# about 1 % more; 8 % covers both.
-SWING_TOLERANCE = {"knit_buf": 0.05, "knit_ef": 0.08}
+SWING_TOLERANCE = 0.05
+
+# A resistor-biased follower that drives an output carries a current that
+# follows its input, so its VBE takes Vt ln(I high / I low) of each side's
+# swing; the benches run at 27 C.
+THERMAL_VOLTAGE_MV = 1000 * 1.380649e-23 * (27 + 273.15) / 1.602176634e-19
 
 # A tail of Nx emitters copies the replica's reference current Nx times,
 # with RE scaled alike; Nx comes from the schematic, the reference from
@@ -184,20 +187,35 @@ def outputs(tmp_path_factory):
             for bench, cell in BENCHES.items()}
 
 
+def follower_loss_mv(found):
+    """The swing that the output followers' VBE take, both sides together:
+    every follower a bench reports whose name says it drives the output,
+    knit_ef's, and none of knit_buf's, which drive a switch that steers
+    its whole tail either way."""
+    loss = 0.0
+    for name, values in found.items():
+        if name.startswith("follower_xqfollow1_") or name.startswith("follower_xqfollow2_"):
+            assert len(values) == 2 and min(values) > 0, f"{name}: {values}"
+            loss += THERMAL_VOLTAGE_MV * math.log(max(values) / min(values))
+    return loss
+
+
 @pytest.mark.parametrize("bench", BENCHES)
 def test_swing_and_sense(bench, outputs):
     found = figures(outputs[bench])
-    tolerance = SWING_TOLERANCE[BENCHES[bench]]
+    tolerance = SWING_TOLERANCE
     swing = found["swing_mvppd"][0]
-    print(f"{bench}: swing {swing:.1f} mVppd, calculated {SWING_MVPPD:.0f} mVppd")
-    assert swing == pytest.approx(SWING_MVPPD, rel=tolerance)
+    expected = SWING_MVPPD - follower_loss_mv(found)
+    print(f"{bench}: swing {swing:.1f} mVppd, calculated {expected:.1f} mVppd "
+          f"({SWING_MVPPD:.0f} less {SWING_MVPPD - expected:.1f} in follower VBE)")
+    assert swing == pytest.approx(expected, rel=tolerance)
 
     # check that Y is high when A is high, by half the swing in each state
     high = found["y_high"][0] - found["y_n_high"][0]
     low = found["y_low"][0] - found["y_n_low"][0]
     print(f"{bench}: Y - Y_N is {1000 * high:.1f} mV with A high, {1000 * low:.1f} mV with A low")
-    assert 1000 * high == pytest.approx(SWING_MVPPD / 2, rel=tolerance)
-    assert 1000 * low == pytest.approx(-SWING_MVPPD / 2, rel=tolerance)
+    assert 1000 * high == pytest.approx(expected / 2, rel=tolerance)
+    assert 1000 * low == pytest.approx(-expected / 2, rel=tolerance)
 
 
 def test_every_static_bench_is_found():
