@@ -657,16 +657,18 @@ that leaves no margin to +0.3 V (``doc/review/ef_headroom/output.txt``).
      - 100 ohm a side
      - line load
    * - first followers
-     - Nx = 1, about 1 mA
-     - collectors at VCC, biased by rppd 1.4 um by 17.28 um to VEE. Rows
-       ``ef_follower1_p`` and ``ef_follower1_n`` bound the current.
+     - Nx = 2, about 1.4 mA
+     - collectors at VCC, biased by rppd 1.7 um by 14.96 um to VEE, so that
+       they keep conducting while they pull the second followers' bases
+       down. Rows ``ef_follower1_p`` and ``ef_follower1_n`` bound the
+       current.
    * - collector diode
      - Nx = 2
      - under both second followers' collectors, so that their VCE stays under
        1.6 V
    * - second followers
      - Nx = 2, about 2 mA
-     - biased by rppd 2.2 um by 9.7 um to VEE. The length puts the current
+     - biased by rppd 2.3 um by 10.14 um to VEE. The length puts the current
        about midway in the window of rows ``ef_follower2_p`` and
        ``ef_follower2_n`` at tt, ss and ff, and the width carries the fast
        corner's current with the current-density check's allowance.

@@ -12,11 +12,11 @@ middle = s.width / 2.0
 # Currents in mA
 
 # Each path is drawn for the largest current that its specification rows
-# allow, times a margin, as knit_buf's are: a first follower 1.25 mA, a
+# allow, times a margin, as knit_buf's are: a first follower 1.75 mA, a
 # second follower 2.5 mA, and the collector diode both second followers.
 # The margin covers the current-density check's own 10 % allowance.
 margin = 1.25
-first_current = margin * 1.25
+first_current = margin * 1.75
 second_current = margin * 2.5
 diode_current = 2 * second_current
 
@@ -69,9 +69,10 @@ at = ->(side, x) { side == :p ? x : s.width - x }
 
 # Columns
 
-# first followers in the upper row, sharing one leg of their substrate
-# rings, their emitters straight above the resistors that bias them
-first_x = middle - Knit::RING_ABUT / 2.0
+# first followers in the upper row, Nx = 2, sharing one leg of their
+# substrate rings, their emitters straight above the resistors that bias
+# them; first_x is the middle of the P follower's two emitters
+first_x = middle - Knit::RING_ABUT / 2.0 - Knit::NPN_PITCH / 2.0
 
 # second followers in the lower row, their emitters under the output
 # columns, clear of the collector diode's ring between them
@@ -86,15 +87,16 @@ ring_reach = (Knit::RING_ABUT + 0.5) / 2.0
 ring_gap = (middle - Knit::NPN_PITCH / 2.0 - ring_reach) - (second_x + Knit::NPN_PITCH / 2.0 + ring_reach)
 raise "knit_ef: the second followers' rings are #{ring_gap} um from the diode's" if ring_gap < 0.35 - 1e-9
 
-# line loads, outside the first followers
-load_x = 16.7
+# line loads, outside the first followers, their drops clear of the
+# followers' emitter stripes
+load_x = 14.4
 
 # Devices
 
 # upper row: the first followers
 first = {}
 sides.each_key do |side|
-  first[side] = s.npn("XQFOLLOW1_#{side.upcase}", 1, at.(side, first_x), upper)
+  first[side] = s.npn("XQFOLLOW1_#{side.upcase}", 2, at.(side, first_x) - Knit::NPN_PITCH / 2.0, upper)
 end
 
 # lower row: the collector diode in the middle, the second followers
@@ -107,8 +109,8 @@ end
 
 # Resistors over the VEE rail: XRFOLLOW1 above VBT, XRFOLLOW2 below it,
 # each with its signal end under the wire that comes down to it
-first_width, first_length = 1.4, 17.28
-second_width, second_length = 2.2, 9.7
+first_width, first_length = 1.7, 14.96
+second_width, second_length = 2.3, 10.14
 first_res = {}
 second_res = {}
 first_deep, second_deep = 2, 2
@@ -133,21 +135,21 @@ s.wire("Metal1", 0.4, [first[:p].x, p_y], [first[:p].x, n_y - 0.2])
 
 # First followers FOLLOW1_P and FOLLOW1_N
 
-# collector through a cut row up to Metal2, and up to the rail on a feed of
-# its own; emitter up to Metal4, straight down onto the far end of its
-# resistor
+# collector through a cut row up to Metal3, clear of the line input's
+# Metal2, and up to the rail on a feed of its own; emitter up to Metal4,
+# straight down onto the far end of its resistor
 first_wire = {}
 sides.each_key do |side|
   device = first[side]
-  row = s.strip_feed(device.collector, "Metal1", "Metal2", first_current)
-  tap = s.nested_feed(device.x, Knit::VCC_RAIL[0] + 2.0, "Metal2", "TopMetal2", first_current, columns: 3, rows: 2)
-  s.wire("Metal2", [row.width, tap.width, Knit.width_for("Metal2", first_current)].max, [device.x, row.bottom],
-         [device.x, tap.top])
+  row = s.strip_feed(device.collector, "Metal1", "Metal3", first_current)
+  x = Knit.snap(row.center.x)
+  tap = s.nested_feed(x, Knit::VCC_RAIL[0] + 2.0, "Metal3", "TopMetal2", first_current, columns: 3, rows: 2)
+  s.wire("Metal3", [row.width, tap.width, Knit.width_for("Metal3", first_current)].max, [x, row.bottom], [x, tap.top])
 
   emitter = centre(device.emitter)
-  pad = s.nested_feed(*emitter, "Metal2", "Metal4", first_current, columns: 2, rows: 2)
+  pad = s.nested_feed(*emitter, "Metal2", "Metal4", first_current, columns: 3, rows: 2)
   head = side == :p ? first_res[side].right : first_res[side].left
-  end_box = head_feed(s, head, [-sides[side], 0], "Metal1", "Metal4", first_current, across: 3, deep: first_deep)
+  end_box = head_feed(s, head, [-sides[side], 0], "Metal1", "Metal4", first_current, across: 4, deep: first_deep)
   width = [Knit.width_for("Metal4", first_current), end_box.width, pad.width].max
   s.wire("Metal4", width, [emitter[0], pad.top], [emitter[0], end_box.bottom])
   first_wire[side] = emitter[0]
@@ -236,7 +238,7 @@ s.stack(middle, base_y, "Metal1", "Metal5")
 # VEE: each resistor's near end into the rail on its own feed
 sides.each_key do |side|
   vee_end = ->(resistor) { side == :p ? resistor.left : resistor.right }
-  head_feed(s, vee_end.(first_res[side]), [sides[side], 0], "Metal1", "TopMetal1", first_current, across: 3)
+  head_feed(s, vee_end.(first_res[side]), [sides[side], 0], "Metal1", "TopMetal1", first_current, across: 4)
   head_feed(s, vee_end.(second_res[side]), [sides[side], 0], "Metal1", "TopMetal1", second_current, across: 5)
 end
 
