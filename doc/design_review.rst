@@ -12,8 +12,9 @@ was run in the shortest form that shows it. The scripts, the deck and what
 they printed are in ``doc/review/``. R16 to R24 come from a review of the
 specification as amended by R13 to R15 and by the first two slices. R25 to
 R30 come from a review of the first landing, R31 to R40 from a reading
-of the port rules that answer R27, and R41 to R58 from the work on current
-density and wiring resistance.
+of the port rules that answer R27, R41 to R58 from the work on current
+density and wiring resistance, and R59 to R65 from a review of knit_buf and
+knit_ef on their extracted netlists.
 
 ``make review`` runs every study there again through
 ``doc/review/run_all.sh`` and rewrites each output file from what the study
@@ -615,9 +616,11 @@ signoff/knit.toml`` on the RC netlists, at tt, ss and ff in that order.
        moves its delay.
      - Both halves of every differential path carry the same via arrays.
        The check counts pairs whose halves differ, and the pair-balance
-       check counts series resistance once it exists.
+       check of R61 compares their series resistance where the extraction
+       gives it.
      - ``NAME_via_pairs`` rows at 0 for knit_ef and knit_buf,
-       ``plan:check:pair_balance``, pending.
+       ``NAME_balance_r``; ``plan:check:pair_balance``, pending, for nets
+       that join only npn13G2 terminals.
    * - R46
      - blocker
      - A 1.6 um track carries 3.2 mA and a 2.5 um RL 3.0 mA, while a line
@@ -629,9 +632,9 @@ signoff/knit.toml`` on the RC netlists, at tt, ss and ff in that order.
        refuses tracks or an RL that carry less than the line current with
        that allowance, 3.3 mA, and draws both for 3.6 mA, which leaves
        0.3 mA for keep-alive and offset currents.
-     - ``tests/test_line_load.py``, ``tests/test_density_check.py``, and
-       the density rows of knit_ckbuf and of the slices with keep-alive,
-       pending.
+     - ``tests/test_line_load.py``, ``tests/test_density_check.py``,
+       ``buf_density`` with knit_buf's keep-alive current (R59), and the
+       density rows of knit_ckbuf, pending.
    * - R47
      - blocker
      - The check left the PCells' own metal out, so 3 mA could run along
@@ -737,3 +740,130 @@ signoff/knit.toml`` on the RC netlists, at tt, ss and ff in that order.
        slices' own VEE wiring.
      - ``frame:spec:vcc_rows_swing`` and ``frame:spec:shifted_rows_swing``,
        pending with ``plan:check:ser4_straps``.
+
+
+Findings on the extracted knit_buf and knit_ef
+-----------------------------------------------
+
+R59 to R64 are the cases that a review filed after simulating both slices
+on the netlists that ``signoff extract`` wrote: a chain of five knit_buf
+driven by PRBS7, knit_ef behind a knit_buf into its fixture, and every
+npn13G2's operating point over the operating range. R65 came up while
+drawing the answer to R61. Figures before come from the layout of that
+review with the bench of R60 run on it (``signoff sim signoff/knit.toml
+buf_chain`` at each corner) and from ``doc/review/ef_headroom``; figures
+after come from ``signoff run signoff/knit.toml``, at tt, ss and ff in that
+order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or why none
+     - Covered by
+   * - R59
+     - serious
+     - The base stage remembered how long it had been off. With no current
+       in the stage that is off, its emitter drifts for as long as the line
+       holds still, so the delay to stage 4 of the chain grew from 24.0 ps
+       after one bit to 25.5 ps after six or seven at tt
+       (``doc/review/ddj/output.txt`` of that layout), and the chain's DDJ
+       read 0.0995, 0.0955 and 0.0855 UI against the macro's share of
+       0.075.
+     - Each base-stage emitter of knit_buf carries a keep-alive current to
+       VEE through a bent rppd of about 25 kohm, 0.13 mA at tt, and
+       doc/spec.rst makes one of 0.1 to 0.2 mA a rule for every slice with
+       a base stage. With ideal currents in its place,
+       ``doc/review/keep_alive/output.txt`` gives 0.106, 0.042, 0.027 and
+       0.019 UI at tt for 0, 0.05, 0.1 and 0.2 mA. ``buf_ddj`` reads 0.0219
+       to 0.0245 UI at the three corners.
+     - ``buf_ddj``, ``buf_density`` (the line carries the keep-alive
+       current within its rating).
+   * - R60
+     - serious
+     - No row measured the jitter or the toggle rate of a slice.
+     - ``benches/buf_chain.py`` runs five knit_buf in a chain with the
+       project's PRBS7 on the RC netlists at every corner, and rows
+       ``buf_ddj`` and ``buf_toggle`` read it at stage 4. doc/spec.rst
+       derives the jitter limit from the macro's 0.1 UI. The bench's DDJ
+       agrees with ngspice's own crossings within 0.001 ps at tt
+       (``doc/review/ddj/output.txt``), and its tests hold it to a
+       single-pole stage worked out in closed form. The bench takes about
+       3.6 CPU minutes over the three corners, which CI prints.
+     - ``buf_ddj``, ``buf_toggle``, ``buf_toggle_goal``,
+       ``tests/test_buf_chain.py``, ``tests/test_prbs7.py``.
+   * - R61
+     - serious
+     - The halves of the pairs were not balanced. On the RC netlist
+       knit_buf's CASCODE_N carried 14.33 fF of wiring against 10.01 fF on
+       CASCODE_P and A_N 8.92 fF against 5.51 fF on A, and knit_ef's A_N
+       9.11 fF against 4.07 fF on A, because the crossed switch outputs
+       took routes of unequal length and each input's N track ran twice as
+       far as its P track.
+     - ``benches/balance_check.py`` compares the wiring capacitance and the
+       terminal-to-terminal resistance of the halves of every pair that
+       ``cells/pairs.json`` lists, and doc/spec.rst derives 1.0 fF and
+       1.0 ohm from the macro's mismatch bound. knit_buf stands XQBASE_N
+       over XQSWITCH_P and each follower over its switch, so that every N
+       route is the P route moved by one switch pitch, and crosses on
+       Metal5 below the tracks. The frame library's line input runs both
+       tracks to one end and brings both loads down through Metal3.
+       knit_buf's worst pair now differs by 0.210 fF and 0.594 ohm,
+       knit_ef's by 0.273 fF and 0.900 ohm.
+     - ``buf_balance``, ``buf_balance_r``, ``ef_balance``,
+       ``ef_balance_r``, ``tests/test_balance_check.py``.
+   * - R62
+     - serious
+     - knit_ef's tails broke the headroom limits at both ends: three VBE
+       below the line, their collectors swing more than the window of VCE
+       at most 1.6 V and VBC at most +0.3 V allows, and
+       ``doc/review/ef_headroom/output.txt`` gives VCE 1.605 V at ff,
+       100 C and 4.326 V, and VBC +0.270 V at the terminals and +0.380 V at
+       the junction at ss, 0 C and 4.074 V.
+     - knit_ef has no tail source: both follower stages are biased by rppd
+       to VEE, as knit_buf's followers are, and rows ``ef_follower1_p``,
+       ``ef_follower1_n``, ``ef_follower2_p`` and ``ef_follower2_n``
+       replace ``ef_tail``. The same study gives 1.249 V and +0.084 V at
+       the terminals, +0.227 V at a junction, over all 48 points with
+       self-heating on and off. The circuit with tails stays in
+       ``tests/cases/headroom/knit_ef_tails.cdl`` for the headroom bench.
+     - ``ef_vce`` and ``ef_vbc``, pending until the headroom bench; the
+       study until then.
+   * - R63
+     - minor
+     - The VBC rows did not say which voltage they bound: knit_buf's
+       XQSWITCH reads +0.18 V at its terminals and +0.33 V to +0.36 V at
+       the VBIC device's own junction, @q[vbc].
+     - doc/spec.rst takes the larger of the two readings, because a device
+       saturates at its junction and the terminals hide the drop of the
+       collector current across the collector's series resistance. The
+       headroom bench prints both. XQSWITCH's junction is then over the
+       limit, and the stack table must answer it.
+     - ``buf_vbc`` and ``ef_vbc``, pending until the headroom bench.
+   * - R64
+     - serious
+     - Followers nearly cut off on falling edges: knit_ef's second
+       followers fell from 1 mA to about 0.04 mA while driving 20 fF down,
+       and knit_buf's from 1 mA to 0.11 mA.
+     - Every follower keeps a quarter of its mean current through an edge
+       at 64 Gb/s, a rule of doc/spec.rst. knit_buf's and knit_ef's first
+       followers are Nx = 2 at about 1.4 mA, knit_ef's second followers
+       Nx = 2 at about 2 mA. Buffer 4's followers keep 36.9 % at least,
+       knit_ef's keep 0.53 mA and 0.68 mA at least
+       (``doc/review/ef_headroom/output.txt``). The chain bench and the
+       study print rise and fall delays apart.
+     - ``buf_follower_least``; the study for knit_ef.
+   * - R65
+     - serious
+     - The balanced line input of R61 runs both tracks to one end, so each
+       input line carries more wiring: ``buf_balance`` reads 8.13 fF on A
+       and 8.34 fF on A_N, where A carried 5.51 fF before. A slower input
+       line costs toggle rate.
+     - The followers of R64 drive the switches harder. The highest toggle
+       rate fell from 128, 100 and 160 Gb/s to 100, 100 and 128 Gb/s, still
+       at the goal of 100 Gb/s at every corner, and ``buf_ddj`` reads
+       0.0219 to 0.0245 UI.
+     - ``buf_ddj``, ``buf_toggle_goal``.

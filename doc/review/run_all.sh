@@ -82,6 +82,15 @@ study line_load line_load/output.txt sh "$review/line_load/run.sh"
 study rail_join rail_join/output.txt sh "$review/rail_join/run.sh"
 wait
 
+# Studies that run signoff extract or signoff sim, one at a time, since
+# they share its run folders
+study keep_alive keep_alive/output.txt sh "$review/keep_alive/run.sh"
+wait
+study ef_headroom ef_headroom/output.txt sh "$review/ef_headroom/run.sh"
+wait
+study ddj ddj/output.txt sh "$review/ddj/run.sh"
+wait
+
 # Estimate from the chain run just written
 if [ "$(cat "$logs/budget_chain.rc")" -eq 0 ]; then
   study estimate specification/output/estimate.out sh "$spec/run.sh" estimate.py "$spec/output/chain.out"

@@ -56,9 +56,9 @@ def run(task):
     (folder / ".spiceinit").write_text((work / ".spiceinit").read_text())
     pattern = buf_chain.make_pattern(buf_chain.DDJ_RATE_GBPS)
     cells = netlist(source, current, folder / "knit_buf.spice")
-    waveform, cpu = buf_chain.simulate("knit_buf", pattern, header(corner, folder / "header.spice"), cells, folder)
+    waveform, _ = buf_chain.simulate("knit_buf", pattern, header(corner, folder / "header.spice"), cells, folder)
     result = buf_chain.analyse(pattern, buf_chain.read_waveform(waveform, pattern.stop), True)
-    return corner, current, result.jitter["ddj"], cpu
+    return corner, current, result.jitter["ddj"]
 
 
 def main():
@@ -71,8 +71,8 @@ def main():
           f"PRBS7 at {buf_chain.DDJ_RATE_GBPS} Gb/s, figures at stage {buf_chain.MEASURED_STAGE}", flush=True)
     unit = 1e-9 / buf_chain.DDJ_RATE_GBPS
     with ThreadPoolExecutor(3) as pool:
-        for corner, current, ddj, cpu in pool.map(run, tasks):
-            print(f"{corner} keep-alive {current:4.2f} mA: ddj {ddj * 1e12:.3f} ps, {ddj / unit:.4f} UI ({cpu:.0f} CPU s)", flush=True)
+        for corner, current, ddj in pool.map(run, tasks):
+            print(f"{corner} keep-alive {current:4.2f} mA: ddj {ddj * 1e12:.3f} ps, {ddj / unit:.4f} UI", flush=True)
 
 
 if __name__ == "__main__":

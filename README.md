@@ -38,7 +38,7 @@ installed into the system's Python. The kit is read from `PDK_ROOT`, by
 default /opt/pdk, where ihp-sg13g2 must lie. `make views` copies the rebuilt
 LEF into lef/ and regenerates doc/spec_rows.rst, doc/spec_frame.rst and
 doc/spec_density.rst, for you to commit. `make review` reruns every study behind doc/design_review.rst
-and rewrites its outputs under doc/review, in about 40 CPU minutes. CI
+and rewrites its outputs under doc/review, in about 47 CPU minutes. CI
 (`.ci/run`) installs what it needs, runs `make check` from a clean build,
 prints signoff/pending and the wall and CPU minutes of each step.
 
