@@ -717,7 +717,9 @@ tail into a base stage that drives the next line.
        one switch pitch
    * - keep-alive
      - rppd 0.5 um wide, five legs of 9.2 um, a side
-     - about 25 kohm from each base-stage emitter to VEE, 0.13 mA at tt
+     - about 25 kohm from each base-stage emitter to VEE; 0.130, 0.115 and
+       0.149 mA at tt, ss and ff, the terminal currents that ``buf_density``
+       reads before its allowance
    * - BIAS divider
      - rppd 0.5 um by 0.7 um to VCC, 0.5 um by 26 um to VEE
      - about -0.15 V

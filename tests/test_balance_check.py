@@ -143,17 +143,17 @@ def test_capacitor_between_pieces_of_one_net_is_left_out(tmp_path):
 
 # Resistance
 
-def test_triangle_of_resistors_by_hand(tmp_path):
+def test_triangle_of_resistors_in_closed_form(tmp_path):
     print("A, A__t0 and A__t1 on a triangle of 2, 4 and 6 ohm")
     extra = "X9 VCC A__t1 VEE rppd l=1u w=1u b=0\nRw8 A__t0 A__t1 4\nRw9 A A__t1 6\n"
     netlist = netlist_of(tmp_path, toy(a_ohm=2.0, extra=extra))
     terminals, values = check.effective_resistances(netlist, "a")
 
     # each two terminals see one side against the other two in series
-    by_hand = sorted([2 * (4 + 6) / 12, 6 * (2 + 4) / 12, 4 * (2 + 6) / 12])
-    print(f"terminals {terminals}, effective {values}, by hand {by_hand}")
+    closed_form = sorted([2 * (4 + 6) / 12, 6 * (2 + 4) / 12, 4 * (2 + 6) / 12])
+    print(f"terminals {terminals}, effective {values}, in closed form {closed_form}")
     assert terminals == ["A", "A__t0", "A__t1"]
-    assert values == pytest.approx(by_hand)
+    assert values == pytest.approx(closed_form)
 
 
 def test_megohm_resistors_are_no_path(tmp_path):
