@@ -557,9 +557,10 @@ every device starts at the temperature of a balanced pattern.
        measured bits, as a share of its mean
      - ``buf_follower_least``
 
-The static swing into a real input reads about 8 % above ``buf_swing`` into
-``line_load``, because buffer 5's RL reaches VCC through about 7.6 ohm of
-wiring.
+The static swing into a real input reads about 10 % above ``buf_swing``
+into ``line_load``, 631.8 against 574.4 mVppd at tt in ``signoff run
+signoff/knit.toml``, because a real input's RL reaches the line and VCC
+through wiring and via arrays that the fixture leaves out.
 
 The limit of ``buf_ddj`` is the macro's share. knit_ser4's data-dependent
 jitter at Y may reach 0.1 UI peak to peak. SEL_F's mixer skew takes up to
