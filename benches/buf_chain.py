@@ -441,6 +441,7 @@ class RateResult:
     anchor: float
     cpu: float
     jitter: dict = None
+    followers: dict = None
 
 
 def analyse(pattern, waveform, full):
@@ -554,7 +555,7 @@ def report(results):
     print(f"rise_ps = {edges['rise'] * 1e12:.4f}")
     print(f"fall_ps = {edges['fall'] * 1e12:.4f}")
     print(f"static_swing_mvppd = {ddj.static_swing * 1e3:.3f}")
-    shares = ddj.jitter.get("followers")
+    shares = ddj.followers
     if not shares:
         raise BenchError("no follower currents at the jitter rate")
     for name, share in shares.items():
@@ -590,7 +591,7 @@ def run_ladder(cell, header, netlist, folder):
         waveform, seconds = simulate(cell, pattern, header, netlist, folder)
         result = analyse(pattern, read_waveform(waveform, pattern.stop), rate == DDJ_RATE_GBPS)
         if rate == DDJ_RATE_GBPS:
-            result.jitter["followers"] = analyse_followers(pattern, follower_file(waveform))
+            result.followers = analyse_followers(pattern, follower_file(waveform))
         result.cpu = seconds
         cpu += seconds
         print(f"buf_chain: {rate:g} Gb/s took {seconds:.1f} CPU s", flush=True)

@@ -13,8 +13,9 @@ tail_row = Knit::TAIL_ROW
 
 # Each path is drawn for the largest current that its specification rows
 # allow, times a margin: the tail 10 % over its 3 mA, a follower 1.75 mA,
-# the BIAS divider about 0.3 mA, a keep-alive resistor 0.2 mA. The margin covers the current-density
-# check's own 10 % allowance and keeps its share near 0.8.
+# the BIAS divider about 0.3 mA, a keep-alive resistor 0.2 mA. The margin
+# covers the current-density check's own 10 % allowance and keeps its
+# share near 0.8.
 margin = 1.25
 tail_current = margin * 3.3
 follower_current = margin * 1.75
@@ -23,32 +24,11 @@ keep_current = margin * 0.2
 
 # Drawing helpers
 
-PITCH = Knit::CUT_SIZE["Via1"] + Knit::CUT_SPACE["Via1"]
-
 WIDE_SPACE = Knit::WIDE_SPACE["Metal2"]
-
-# the centre of a box, on the grid
-def centre(box)
-  [Knit.snap(box.center.x), Knit.snap(box.center.y)]
-end
 
 # the reach of the pads of a cut row centred on a strip
 def row_reach
   Knit::CUT_SIZE["Via1"] / 2.0 + 0.01
-end
-
-# a nested feed on an rppd head, its cuts clear of the body: `inward`
-# points from the head to the body, `across` cuts span the head's width
-def head_feed(s, head, inward, from, to, current, across:, deep: 2)
-  dx, dy = inward
-  body = dx != 0 ? (dx > 0 ? head.right + 0.13 : head.left - 0.13) : (dy > 0 ? head.top + 0.13 : head.bottom - 0.13)
-
-  # the inner cut keeps 0.025 um of pad clear of the body
-  clear = 0.025 + 0.05 + Knit::CUT_SIZE["Via1"] / 2.0
-  middle = body - (dx + dy) * (clear + PITCH * (deep - 1) / 2.0)
-  columns, rows = dx != 0 ? [deep, across] : [across, deep]
-  x, y = dx != 0 ? [middle, head.center.y] : [head.center.x, middle]
-  s.nested_feed(Knit.snap(x), Knit.snap(y), from, to, current, columns: columns, rows: rows)
 end
 
 # a Metal2 plate over an emitter stripe, as tall as the current needs,
@@ -57,13 +37,6 @@ def stripe_plate(s, stripe, current, bottom: nil, top: nil)
   height = Knit.width_for("Metal2", current)
   bottom ||= top - height
   s.rect("Metal2", stripe.left, bottom, stripe.right, bottom + height)
-end
-
-# the lower pad of a feed, [width, height]
-def feed_pad(cut, current)
-  columns, rows = Knit.array_for(Knit.cuts_for(cut, current))
-  pitch = Knit::CUT_SIZE[cut] + Knit::CUT_SPACE[cut]
-  [columns, rows].map { |n| Knit::CUT_SIZE[cut] + pitch * (n - 1) + 2 * Knit::CUT_ENCLOSURE[cut][0] }
 end
 
 # Devices
@@ -91,15 +64,15 @@ tail = s.npn("XQTAIL", 3, diode.x, tail_row)
 follow_width = 1.7
 follow_leg = 3.63
 follow_bends = 2
-follow_head = follow_bends * (follow_width + 0.18) + follow_width / 2.0
-follow_res_p = s.bent_rppd("XRFOLLOW_P", follow_width, follow_leg, follow_bends, Knit.snap(centre(follow_p.emitter)[0] - follow_head), 1.5)
-follow_res_n = s.bent_rppd("XRFOLLOW_N", follow_width, follow_leg, follow_bends, Knit.snap(centre(follow_n.emitter)[0] - follow_head), 1.5)
+follow_head = Knit.bent_head_offset(follow_width, follow_bends)
+follow_res_p = s.bent_rppd("XRFOLLOW_P", follow_width, follow_leg, follow_bends, Knit.snap(Knit.centre(follow_p.emitter)[0] - follow_head), 1.5)
+follow_res_n = s.bent_rppd("XRFOLLOW_N", follow_width, follow_leg, follow_bends, Knit.snap(Knit.centre(follow_n.emitter)[0] - follow_head), 1.5)
 
 # keep-alive resistors right of the lower row, each bent into five legs;
 # the second head of each lies one route pitch right of the other's
 keep_leg = 9.2
 keep_bends = 4
-keep_head = keep_bends * (0.5 + 0.18) + 0.25
+keep_head = Knit.bent_head_offset(0.5, keep_bends)
 keep_x = [35.65, 35.65 + switch_n.x - switch_p.x]
 keep_n = s.bent_rppd("XRKEEP_N", 0.5, keep_leg, keep_bends, Knit.snap(keep_x[0] - keep_head), 6.6)
 keep_p = s.bent_rppd("XRKEEP_P", 0.5, keep_leg, keep_bends, Knit.snap(keep_x[1] - keep_head), 6.6)
@@ -122,14 +95,14 @@ head_cuts = Knit.cuts_along(tail_res.width - 0.04 + 2 * Knit::STACK_REACH)
 
 # tail emitter on a Metal2 plate out to the right, down onto XRTAIL
 degen_x = Knit.snap(tail_res.x + tail_res.width / 2.0)
-head = head_feed(s, tail_res.top, [0, -1], "Metal1", "Metal2", tail_current, across: head_cuts)
+head = s.head_feed(tail_res.top, [0, -1], "Metal1", "Metal2", tail_current, across: head_cuts)
 plate_top = tail.emitter.top
 plate_height = Knit.width_for("Metal2", tail_current)
 s.rect("Metal2", tail.emitter.left, plate_top - plate_height, degen_x, plate_top)
 s.rect("Metal2", head.left, head.bottom, head.right, plate_top)
 
 # XRTAIL's far end straight into the VEE rail
-head_feed(s, tail_res.bottom, [0, 1], "Metal1", "TopMetal1", tail_current, across: head_cuts)
+s.head_feed(tail_res.bottom, [0, 1], "Metal1", "TopMetal1", tail_current, across: head_cuts)
 
 # diode emitter on a Metal2 plate, straight down onto the tail's collector
 row = s.strip_feed(tail.collector, "Metal1", "Metal2", tail_current)
@@ -150,10 +123,10 @@ common_top = switch_p.collector.center.y - row_reach - WIDE_SPACE
 common_height = Knit.width_for("Metal3", tail_current)
 emitters = [switch_p, switch_n].map do |device|
   stripe_plate(s, device.emitter, tail_current, top: common_top)
-  centre(device.emitter).tap { |x, y| s.feed(x, y, "Metal2", "Metal3", tail_current) }
+  Knit.centre(device.emitter).tap { |x, y| s.feed(x, y, "Metal2", "Metal3", tail_current) }
 end
 diode_row = s.strip_feed(diode.collector, "Metal1", "Metal3", tail_current)
-left_x = emitters[0][0] - [common_height, feed_pad("Via2", tail_current)[0]].max / 2.0
+left_x = emitters[0][0] - [common_height, Knit.feed_pad("Via2", tail_current)[0]].max / 2.0
 s.rect("Metal3", left_x, common_top - common_height, diode_row.right, common_top)
 s.rect("Metal3", diode_row.left, common_top - common_height, diode_row.right, diode_row.top)
 
@@ -169,17 +142,17 @@ s.stack(base_x, common_y, "Metal1", "Metal3")
 # emitters up to Metal4, straight down over the lower row onto the
 # second heads of the resistors
 [[follow_p, follow_res_p], [follow_n, follow_res_n]].each do |device, resistor|
-  emitter = centre(device.emitter)
+  emitter = Knit.centre(device.emitter)
   raise "#{resistor.name} head at x #{resistor.second.center.x}, not under #{device.name}" if (resistor.second.center.x - emitter[0]).abs > 0.01
   pad = s.nested_feed(*emitter, "Metal2", "Metal4", follower_current, columns: 3, rows: 2)
-  end_box = head_feed(s, resistor.second, [0, -1], "Metal1", "Metal4", follower_current, across: 4)
+  end_box = s.head_feed(resistor.second, [0, -1], "Metal1", "Metal4", follower_current, across: 4)
   width = [Knit.width_for("Metal4", follower_current), end_box.width, pad.width].max
   s.wire("Metal4", width, [emitter[0], pad.top], [emitter[0], end_box.bottom])
 end
 
 # switch bases from the follower wires, below the switches
 [[follow_p, switch_p], [follow_n, switch_n]].each do |device, switch|
-  x = centre(device.emitter)[0]
+  x = Knit.centre(device.emitter)[0]
   tap_y = switch.base.bottom - 1.0
   s.stack(x, tap_y, "Metal1", "Metal4")
   s.wire("Metal1", 0.4, [x, tap_y], [x, switch.base.center.y])
@@ -202,7 +175,7 @@ pitch = switch_n.x - switch_p.x
 # plates clear of the output rows below them
 base_emitters = [base_n, base_p].map do |device|
   stripe_plate(s, device.emitter, tail_current, bottom: device.collector.center.y + row_reach + WIDE_SPACE)
-  centre(device.emitter).tap { |x, y| s.feed(x, y, "Metal2", "Metal3", tail_current) }
+  Knit.centre(device.emitter).tap { |x, y| s.feed(x, y, "Metal2", "Metal3", tail_current) }
 end
 
 # the N route's columns: one clear of XQFOLLOW_P's Metal4, one between
@@ -215,7 +188,7 @@ keep_width = Knit.width_for("Metal3", keep_current)
 
 # Each wire runs over the whole pad of the array at its end, since the
 # current-density check rates a polygon by its narrowest part.
-reach = feed_pad("Via3", tail_current).max / 2.0
+reach = Knit.feed_pad("Via3", tail_current).max / 2.0
 [[collectors[0], base_emitters[0], keep_n], [collectors[1], base_emitters[1], keep_p]].each_with_index do |(row, (bx, _), keep), i|
   x = column_x + i * pitch
   rise = riser_x + i * pitch
@@ -284,7 +257,7 @@ s.vcc_tap(bias_x, bias_top.top.center.y, current: divider_current)
 
 # VEE: each follower resistor's first head into the rail on its own feed
 [follow_res_p, follow_res_n].each do |resistor|
-  head_feed(s, resistor.first, [0, 1], "Metal1", "TopMetal1", follower_current, across: 4)
+  s.head_feed(resistor.first, [0, 1], "Metal1", "TopMetal1", follower_current, across: 4)
 end
 
 # VEE: the divider's far end down to the rail on Metal4, over the body of

@@ -23,41 +23,6 @@ diode_current = 2 * second_current
 # base currents, a few uA, and the ring, which carries none
 bias = 0.1
 
-# Drawing helpers
-
-PITCH = Knit::CUT_SIZE["Via1"] + Knit::CUT_SPACE["Via1"]
-
-# the centre of a box, on the grid
-def centre(box)
-  [Knit.snap(box.center.x), Knit.snap(box.center.y)]
-end
-
-# a nested feed on an rppd head, its cuts clear of the body: `inward`
-# points from the head to the body, `across` cuts span the head's width
-def head_feed(s, head, inward, from, to, current, across:, deep: 2)
-  dx, dy = inward
-  body = dx != 0 ? (dx > 0 ? head.right + 0.13 : head.left - 0.13) : (dy > 0 ? head.top + 0.13 : head.bottom - 0.13)
-
-  # the inner cut keeps 0.025 um of pad clear of the body
-  clear = 0.025 + 0.05 + Knit::CUT_SIZE["Via1"] / 2.0
-  middle = body - (dx + dy) * (clear + PITCH * (deep - 1) / 2.0)
-  columns, rows = dx != 0 ? [deep, across] : [across, deep]
-  x, y = dx != 0 ? [middle, head.center.y] : [head.center.x, middle]
-  s.nested_feed(Knit.snap(x), Knit.snap(y), from, to, current, columns: columns, rows: rows)
-end
-
-# how far the centre of a head feed `deep` cuts deep stands off the body
-def head_reach(deep)
-  0.025 + 0.05 + Knit::CUT_SIZE["Via1"] / 2.0 + PITCH * (deep - 1) / 2.0
-end
-
-# the lower pad of a feed, [width, height]
-def feed_pad(cut, current)
-  columns, rows = Knit.array_for(Knit.cuts_for(cut, current))
-  pitch = Knit::CUT_SIZE[cut] + Knit::CUT_SPACE[cut]
-  [columns, rows].map { |n| Knit::CUT_SIZE[cut] + pitch * (n - 1) + 2 * Knit::CUT_ENCLOSURE[cut][0] }
-end
-
 # Halves
 
 # The P half is drawn left of the middle and the N half as its mirror image
@@ -116,8 +81,8 @@ second_res = {}
 first_deep, second_deep = 2, 2
 sides.each_key do |side|
   # the P half's resistor ends at the right, the N half's at the left
-  first_end = first_x - head_reach(first_deep)
-  second_end = out_x - head_reach(second_deep)
+  first_end = first_x - Knit.head_reach(first_deep)
+  second_end = out_x - Knit.head_reach(second_deep)
   first_left = side == :p ? first_end - first_length : s.width - first_end
   second_left = side == :p ? second_end - second_length : s.width - second_end
   first_res[side] = s.rppd("XRFOLLOW1_#{side.upcase}", first_width, first_length, first_left, 4.4, lying: true)
@@ -146,10 +111,10 @@ sides.each_key do |side|
   tap = s.nested_feed(x, Knit::VCC_RAIL[0] + 2.0, "Metal3", "TopMetal2", first_current, columns: 3, rows: 2)
   s.wire("Metal3", [row.width, tap.width, Knit.width_for("Metal3", first_current)].max, [x, row.bottom], [x, tap.top])
 
-  emitter = centre(device.emitter)
+  emitter = Knit.centre(device.emitter)
   pad = s.nested_feed(*emitter, "Metal2", "Metal4", first_current, columns: 3, rows: 2)
   head = side == :p ? first_res[side].right : first_res[side].left
-  end_box = head_feed(s, head, [-sides[side], 0], "Metal1", "Metal4", first_current, across: 4, deep: first_deep)
+  end_box = s.head_feed(head, [-sides[side], 0], "Metal1", "Metal4", first_current, across: 4, deep: first_deep)
   width = [Knit.width_for("Metal4", first_current), end_box.width, pad.width].max
   s.wire("Metal4", width, [emitter[0], pad.top], [emitter[0], end_box.bottom])
   first_wire[side] = emitter[0]
@@ -167,7 +132,7 @@ sides.each_key do |side|
   emitter_y = Knit.snap(device.emitter.center.y)
   pad = s.nested_feed(x, emitter_y, "Metal2", "Metal4", second_current, columns: 3, rows: 3)
   head = side == :p ? second_res[side].right : second_res[side].left
-  end_box = head_feed(s, head, [-sides[side], 0], "Metal1", "Metal4", second_current, across: 5, deep: second_deep)
+  end_box = s.head_feed(head, [-sides[side], 0], "Metal1", "Metal4", second_current, across: 5, deep: second_deep)
   width = [Knit.width_for("Metal4", second_current), end_box.width, pad.width].max
   pin_y = Knit.snap(pad.top + 1.0)
   s.wire("Metal4", width, [x, pin_y + 0.8], [x, end_box.bottom])
@@ -206,7 +171,7 @@ ends = []
 sides.each_key do |side|
   device = second[side]
   row = s.strip_feed(device.collector, "Metal1", "Metal2", second_current)
-  pad = feed_pad("Via2", second_current)
+  pad = Knit.feed_pad("Via2", second_current)
   x = Knit.snap(row.center.x)
   s.rect("Metal2", row.left, bar_y - pad[1] / 2.0, row.right, row.top)
   s.feed(x, bar_y, "Metal2", "Metal3", second_current)
@@ -218,7 +183,7 @@ s.wire("Metal3", bar_height, [ends.min, bar_y], [ends.max, bar_y])
 # wide as the rows up to the rail
 row = s.strip_feed(diode.collector, "Metal1", "Metal5", diode_current, rows: 2)
 tap_y = 48.0
-tap_top = tap_y + feed_pad("TopVia1", diode_current)[1] / 2.0
+tap_top = tap_y + Knit.feed_pad("TopVia1", diode_current)[1] / 2.0
 s.rect("Metal5", row.left, row.bottom, row.right, tap_top)
 s.vcc_tap(middle, tap_y, current: diode_current, from: "Metal5")
 
@@ -238,8 +203,8 @@ s.stack(middle, base_y, "Metal1", "Metal5")
 # VEE: each resistor's near end into the rail on its own feed
 sides.each_key do |side|
   vee_end = ->(resistor) { side == :p ? resistor.left : resistor.right }
-  head_feed(s, vee_end.(first_res[side]), [sides[side], 0], "Metal1", "TopMetal1", first_current, across: 4)
-  head_feed(s, vee_end.(second_res[side]), [sides[side], 0], "Metal1", "TopMetal1", second_current, across: 5)
+  s.head_feed(vee_end.(first_res[side]), [sides[side], 0], "Metal1", "TopMetal1", first_current, across: 4)
+  s.head_feed(vee_end.(second_res[side]), [sides[side], 0], "Metal1", "TopMetal1", second_current, across: 5)
 end
 
 # VBT passes through: no device of knit_ef uses it

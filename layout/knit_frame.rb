@@ -143,6 +143,33 @@ module Knit
     [columns, (cuts.to_f / columns).ceil]
   end
 
+  # the centre of a box, on the grid
+  def self.centre(box)
+    [snap(box.center.x), snap(box.center.y)]
+  end
+
+  # the lower pad of a feed of `current` through `cut`, [width, height]
+  def self.feed_pad(cut, current)
+    columns, rows = array_for(cuts_for(cut, current))
+    pitch = CUT_SIZE[cut] + CUT_SPACE[cut]
+    [columns, rows].map { |n| CUT_SIZE[cut] + pitch * (n - 1) + 2 * CUT_ENCLOSURE[cut][0] }
+  end
+
+  # how far the centre of a head feed `deep` cuts deep stands off an rppd
+  # body; the inner cut keeps 0.025 um of pad clear of the body
+  def self.head_reach(deep)
+    0.025 + 0.05 + CUT_SIZE["Via1"] / 2.0 + (CUT_SIZE["Via1"] + CUT_SPACE["Via1"]) * (deep - 1) / 2.0
+  end
+
+  # Bent rppd: the kit's PCell draws broken bends for an even count with a
+  # poly space of 0.4 um or more, so the space stays at its least
+  BEND_SPACE = 0.18
+
+  # x of a bent rppd's second head centre from the body's left edge
+  def self.bent_head_offset(width, bends)
+    bends * (width + BEND_SPACE) + width / 2.0
+  end
+
   # SG13_dev npn13G2: emitter pitch, and the pitch at which two devices share
   # one 0.5 um leg of the 6.3 um substrate ring that each carries
   NPN_PITCH = 1.85
@@ -238,11 +265,6 @@ module Knit
     def initialize(name, width, length, bends, x, y, first, second)
       @name, @width, @length, @bends, @x, @y = name, width, length, bends, x, y
       @first, @second = first, second
-    end
-
-    # the drawn length of all legs together
-    def total_length
-      @length * (@bends + 1)
     end
   end
 
@@ -375,12 +397,11 @@ module Knit
     end
 
     # an rppd of `bends` + 1 legs, each `length` long, the first leg's body
-    # starting at (x, y) and the legs stepping right by the PCell's poly
-    # space; an even count of bends puts the second head at the top.  The
-    # kit's PCell draws broken bends for an even count with a poly space of
-    # 0.4 um or more, so the space stays at its least, 0.18 um.
+    # starting at (x, y) and the legs stepping right by BEND_SPACE; an even
+    # count of bends puts the second head at the top
     def bent_rppd(name, width, length, bends, x, y)
-      parameters = { "w" => format("%gu", width), "l" => format("%gu", length), "b" => bends.to_s, "ps" => "0.18u" }
+      parameters = { "w" => format("%gu", width), "l" => format("%gu", length), "b" => bends.to_s,
+                     "ps" => format("%gu", BEND_SPACE) }
       cell = place_pcell("rppd", parameters, x, y)
       heads = cell.shapes(layer("Metal1")).each.map { |shape| shape.dbbox.moved(x, y) }.sort_by(&:bottom)
       raise "#{@name}: #{name} has #{heads.size} Metal1 heads, not two" unless heads.size == 2
@@ -481,6 +502,18 @@ module Knit
     # a Manhattan wire as wide as the current needs
     def conductor(metal, current, *points)
       wire(metal, Knit.width_for(metal, current), *points)
+    end
+
+    # a nested feed on an rppd head, its cuts clear of the body: `inward`
+    # points from the head to the body, `across` cuts span the head's width,
+    # `deep` rows run away from the body
+    def head_feed(head, inward, from, to, current, across:, deep: 2)
+      dx, dy = inward
+      body = dx != 0 ? (dx > 0 ? head.right + 0.13 : head.left - 0.13) : (dy > 0 ? head.top + 0.13 : head.bottom - 0.13)
+      middle = body - (dx + dy) * Knit.head_reach(deep)
+      columns, rows = dx != 0 ? [deep, across] : [across, deep]
+      x, y = dx != 0 ? [middle, head.center.y] : [head.center.x, middle]
+      nested_feed(Knit.snap(x), Knit.snap(y), from, to, current, columns: columns, rows: rows)
     end
 
     # a nested feed on a device's terminal strip: rows of cuts that run the

@@ -85,13 +85,6 @@ def test_largest_wins_in_either_order():
 
 # Edges
 
-def test_prbs7_repeats_after_127_bits():
-    print("checking the PRBS7 pattern")
-    bits = study.prbs7(254)
-    assert bits[:127] == bits[127:]
-    assert sum(bits[:127]) == 64
-
-
 def test_edges_of_a_trapezoid():
     print("checking 20 to 80 % times and delays on a known wave")
     ui = 100e-12

@@ -13,14 +13,16 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from buf_chain import line_current  # noqa: E402
+from prbs7 import PERIOD, prbs7  # noqa: E402
+
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 FIXTURES = ROOT / "benches" / "fixtures.sp"
 
 # at most three ngspice runs at once, each on one thread
 JOBS = 3
-
-# the line drive: the open collectors of a driving slice steer the line current
-LINE_CURRENT_MA = 3.0
 
 # the data pattern: PRBS7 at 64 Gb/s, its last 20 bits first as a lead-in,
 # edges of 4 ps on the sinks
@@ -129,7 +131,8 @@ class Reading:
 
 def headroom_deck(subcircuit, corner, temp, vdd, state):
     """Operating point of knit_ef with A high (state 1) or low (state 0)."""
-    sink_a, sink_a_n = ("0", f"{LINE_CURRENT_MA}m") if state else (f"{LINE_CURRENT_MA}m", "0")
+    on = f"{line_current():g}"
+    sink_a, sink_a_n = ("0", on) if state else (on, "0")
     probes = " ".join(f"@q.x1.{name}.qnpn13g2[vbc]" for name, *_ in transistors(subcircuit))
     return f"""* knit_ef headroom
 {header(corner, temp, vdd)}
@@ -216,16 +219,6 @@ def headroom(label, subcircuit, folder, corners, temperatures, supplies, vce_lim
 
 # Edges
 
-def prbs7(count, seed=0x7F):
-    """PRBS7 bits, x^7 + x^6 + 1, from a fixed seed."""
-    state, bits = seed, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
-
 def sink_pwl(bits, ui, on, invert):
     """A PWL sink that carries `on` while its bit is 1 (0 when inverted)."""
     points = [(0.0, on if bits[0] ^ invert else 0.0)]
@@ -239,7 +232,8 @@ def sink_pwl(bits, ui, on, invert):
 
 def edges_deck(buffer, follower, corner, bits, ui, devices):
     """One knit_buf driving knit_ef into the follower load."""
-    on = LINE_CURRENT_MA * 1e-3
+    # the open collectors of a driving slice steer the line current
+    on = line_current()
     stop = START + len(bits) * ui
     probes = " ".join(f"@q.x2.{device}.qnpn13g2[ic]" for device in devices)
     return f"""* knit_ef edges behind knit_buf
@@ -313,7 +307,7 @@ def edges(label, buffer, follower, corner, folder):
     """The edges of Y and the least follower currents of one run, as text."""
     prepare(folder)
     ui = 1e-9 / RATE_GBPS
-    pattern = prbs7(127)
+    pattern = prbs7(PERIOD)
     bits = pattern[-LEAD_BITS:] + pattern
     devices = sorted(name for name, *_ in transistors(follower) if name.startswith("xqfollow"))
     if not devices:

@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,8 +15,8 @@ import buf_chain  # noqa: E402
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 
-# corners as signoff/corners.toml gives them: process libraries, temperature, vdd
-CORNERS = {"tt": ("typ", 27, 4.2), "ss": ("wcs", 100, 4.074)}
+# corners of signoff/corners.toml that the study runs
+CORNERS = ("tt", "ss")
 
 # keep-alive currents in mA, each in place of the drawn resistors
 CURRENTS = (0.0, 0.05, 0.1, 0.2)
@@ -23,16 +24,25 @@ CURRENTS = (0.0, 0.05, 0.1, 0.2)
 KEEP_LINE = re.compile(r"^X\S+ (cascode_[pn])\S* (VEE\S*) \S+ rppd .*$", re.M)
 
 
-def header(corner, path):
+def corner_of(name):
+    """One corner of signoff/corners.toml."""
+    corners = tomllib.loads((ROOT / "signoff" / "corners.toml").read_text())["corner"]
+    found = [corner for corner in corners if corner["name"] == name]
+    if len(found) != 1:
+        raise SystemExit(f"keep_alive: signoff/corners.toml has {len(found)} corners named {name}")
+    return found[0]
+
+
+def header(name, path):
     """A model header for one corner."""
-    process, temperature, vdd = CORNERS[corner]
+    corner = corner_of(name)
     path.write_text("\n".join([
-        f"* {corner}",
-        f".lib {MODELS}/cornerRES.lib res_{process}",
-        f".lib {MODELS}/cornerCAP.lib cap_{process}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{process}",
-        f".temp {temperature}",
-        f".param vdd={vdd}",
+        f"* {name}",
+        f".lib {MODELS}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {MODELS}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
         ""]))
     return path
 
