@@ -275,6 +275,64 @@ each pin meets a pin of the same pair or the edge of a frame-only slice. A
 line cannot pass a slice that uses all four pairs, so such a slice stands at
 the end of a line's way or the line turns around it.
 
+Track plan
+~~~~~~~~~~
+
+The pairs are interleaved. From the top, the eight tracks carry P of pair
+0, P of pair 1, N of pair 0, N of pair 1, and pairs 2 and 3 in the same
+order, 0.485 um apart. The two tracks of a pair are therefore 2.77 um apart
+with another pair's track between them, and a slice that uses one pair of
+the two leaves that track empty.
+
+The spacing follows from two budgets, one for wiring delay and one for
+crosstalk.
+
+* Delay. A capacitor across a differential pair costs twice one to ground,
+  and the 0.4 um gap of the first plan spent about 0.94 ps of knit_buf's
+  stage delay on it. Twice a track's coupling to its partner stays within
+  the share of its capacitance to ground that ``layout/frame.json`` gives
+  as ``track_budget``. ``layout/track_budget.py`` extracts two tracks with
+  the kit's Magic rules at each gap on a 0.1 um step, finds the least gap
+  that meets the share, 2.5 um, and fails if a pair is drawn closer.
+  ``tests/test_track_budget.py`` runs it.
+* Crosstalk. The eight tracks fill the band that the slices leave between
+  their device rows, so one line's track lies 0.485 um from the next
+  line's. Where two lines run side by side, the track of one that lies
+  between the other's P and N couples into both alike, which the receiving
+  pair rejects, and only the outer neighbour couples into one half. The
+  crosstalk rows of ``signoff/frame.limits.toml`` bound what reaches the
+  receiver on the frame array of the crosstalk bench: the peak coupled
+  disturbance on a quiet line within 5 % of the 600 mVppd line swing, and
+  the data-dependent jitter that an aggressor adds within 0.02 UI at
+  64 Gb/s.
+
+The plan keeps four pairs, so the floorplan of knit_ser4 routes as before
+(review R31).
+
+.. list-table:: Coupling of two Metal2 tracks 1.8 um wide, by the kit's Magic rules (layout/track_budget.py)
+   :header-rows: 1
+
+   * - Gap, um
+     - To the other track, aF/um
+     - To ground, aF/um
+     - Twice the coupling over ground
+   * - 0.4, the first plan
+     - 110.8
+     - 72.0
+     - 3.08
+   * - 0.485, one line to the next
+     - 90.1
+     - 72.6
+     - 2.48
+   * - 2.5, the budget's least
+     - 16.6
+     - 85.1
+     - 0.39
+   * - 2.77, P to N
+     - 15.0
+     - 86.3
+     - 0.35
+
 Turns
 ~~~~~
 
@@ -292,7 +350,7 @@ inside it. The two edge lines are left to the neighbours.
   that leaves turning up before the line that arrives turns down.
 * The tiler gives both halves of a pair the same Metal4 length and the same
   cuts, adding an open stub to the shorter half. A straight change of rows
-  leaves the halves 4 um apart, twice the P-to-N pitch, before the stub.
+  leaves the halves twice the P-to-N pitch apart, 9.14 um, before the stub.
 * Lines that must match, such as the two inputs of SEL_F, the clocks of LA
   and LB, and Q0 and Q1 into SEL_A and SEL_B, get equal Metal4 and Metal2
   lengths in the same way.
