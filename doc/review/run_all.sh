@@ -92,6 +92,10 @@ wait
 study ddj ddj/output.txt sh "$review/ddj/run.sh"
 wait
 
+# Reads the finished run in build/signoff/knit, three ngspice runs at once
+study delay_split delay_split/output.txt sh "$review/delay_split/run.sh"
+wait
+
 # Estimate from the chain run just written
 if [ "$(cat "$logs/budget_chain.rc")" -eq 0 ]; then
   study estimate specification/output/estimate.out sh "$spec/run.sh" estimate.py "$spec/output/chain.out"
