@@ -397,7 +397,7 @@ def measure_run(run, work, jobs):
 
     # Runs, with the run's own start-up file and fixtures. The bench
     # reads its fixtures and environment when it writes a deck.
-    bench.FIXTURES = fixtures
+    original, bench.FIXTURES = bench.FIXTURES, fixtures
     os.environ.update(SPICE_USERINIT_DIR=str(run.folder / "spice"), PDK="ihp-sg13g2",
                       OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     tasks = [(corner, kind) for corner in CORNERS for kind in KINDS]
@@ -409,8 +409,11 @@ def measure_run(run, work, jobs):
 
     # the bench prints its progress, which is not the study's output
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with contextlib.redirect_stdout(sys.stderr), ThreadPoolExecutor(jobs) as pool:
-        results = dict(zip(tasks, pool.map(one, tasks)))
+    try:
+        with contextlib.redirect_stdout(sys.stderr), ThreadPoolExecutor(jobs) as pool:
+            results = dict(zip(tasks, pool.map(one, tasks)))
+    finally:
+        bench.FIXTURES = original
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     delays = {corner: {kind: results[(corner, kind)] for kind in KINDS} for corner in CORNERS}
     cpu = (finished.ru_utime - started.ru_utime) + (finished.ru_stime - started.ru_stime)
