@@ -14,8 +14,10 @@ specification as amended by R13 to R15 and by the first two slices. R25 to
 R30 come from a review of the first landing, R31 to R40 from a reading
 of the port rules that answer R27, R41 to R58 from the work on current
 density and wiring resistance, R59 to R65 from a review of knit_buf and
-knit_ef on their extracted netlists, and R66 to R82 from the work on
-temperature.
+knit_ef on their extracted netlists, R66 to R82 from the work on
+temperature, and R83 to R92 from the work on the track plan, R88 to R92
+from a review of a frame with every device row under the band of tracks,
+which saw only the plan and that proposal.
 
 ``make review`` runs every study there again through
 ``doc/review/run_all.sh`` and rewrites each output file from what the study
@@ -1098,3 +1100,116 @@ from ``signoff run signoff/knit.toml``.
      - doc/spec.rst says so; the check rates those cuts as the device's
        own terminal metal at its temperature.
      - ``NAME_density``.
+   * - R83
+     - serious
+     - The two tracks of a pair lie 0.4 um apart, and a capacitor across a
+       pair costs twice one to ground. On the RC netlist of the sign-off
+       run at 5ad2dee, A couples to A_N with 3.54 fF and Y to Y_N with
+       3.43 fF, and the chain's stage delay of buffer 4 is 6.46 ps at tt
+       and 8.37 ps at ss against 3.68 ps and 5.02 ps from the schematic
+       (``doc/review/delay_split/output.txt``); wiring capacitance is
+       3.05 ps of the difference at tt and wiring resistance about 0.
+       The issue's 5.70 ps and 2.94 fF are those of the layout before
+       the resistors were widened for temperature.
+     - Not fixed. ``layout/track_budget.py`` states the delay budget and
+       finds that it needs 2.5 um. Interleaving the pairs in the same band
+       gives 2.77 um: a sign-off run of knit_buf alone on that frame, at
+       1360af5, gave 5.96 ps at tt (rise 5.89, fall 6.03), 7.83 ps at ss
+       and 4.76 ps at ff, 0.50 ps less at tt and not the 0.7 ps asked;
+       A to A_N fell to 1.40 fF and Y to Y_N to 1.59 fF, the rest from
+       the N side's drop and plate crossing the P track. buf_toggle rose
+       to 128 Gb/s at ff and stayed at 100 and 80 Gb/s at tt and ss;
+       buf_ddj read 0.031, 0.037 and 0.033 UI at tt, ss and ff.
+     - ``plan:frame:track_plan``, pending; ``tests/test_track_budget.py``
+       lists the committed plan's miss.
+   * - R84
+     - serious
+     - On the interleaved plan knit_ef does not build: its A_N track falls
+       to y 31.33 and XRFOLLOW2's zone reaches y 32.76. XRFOLLOW2 cannot
+       drop, since the collector diode's ring lies under it, and the diode
+       cannot drop, since the COLLECTOR plate above the second followers
+       already has the least height that carries it. Reshaping XRFOLLOW2
+       at 5 um keeps no resistance, and narrowing it runs it over its
+       design temperature.
+     - Not fixed. knit_ef's lower half is redrawn first, with the diode
+       in the tail row between second followers at the slice edges.
+     - ``plan:frame:track_plan``, pending.
+   * - R85
+     - serious
+     - Nothing measures crosstalk between lines in one slice or in a row.
+       A bound on coupling per micrometre cannot meet absolute limits on
+       disturbance and jitter: a lumped estimate of the review of R88
+       reaches 0.02 UI of added jitter after about 170 um to 200 um of
+       side-by-side run of two lines that switch together, while the
+       disturbance stays near 19 mV at 400 um.
+     - Not fixed. The budget states a longest side-by-side run for each
+       spacing, and a crosstalk bench on a frame array checks it, with
+       rows for the peak coupled disturbance and the added jitter.
+     - ``plan:bench:crosstalk``, pending.
+   * - R86
+     - serious
+     - CASCODE crosses the band on a Metal3 riser and a 24.4 um Metal5 run,
+       and FOLLOW runs 31 um down to its resistor over the VEE rail. On the
+       interleaved sign-off run CASCODE_P still carries 5.99 fF to ground
+       and 2.72 fF to Y, and CASCODE_N 5.45 fF and 2.61 fF to Y_N.
+     - Not fixed. The base stage over its switch needs both in rows below
+       the band, which the frame of R88 to R92 gives and the knit_ef of
+       R84 does not fit yet.
+     - ``plan:layout:inner_routes``, pending.
+   * - R87
+     - minor
+     - The frame of R88 had to fit knit_buf with its follower resistors
+       3 um wide: each is bent into three legs of about 10.8 um, not the
+       6.5 um that the PCell's l suggests, since the PCell adds the bends
+       to each leg, and both did not fit under their followers in a
+       slice of 11 columns.
+     - A layout that puts the follower resistors beside their followers
+       takes the bent PCell's outline from the PCell, as
+       ``layout/knit_frame.rb`` reads its heads.
+     - ``plan:layout:inner_routes``, pending.
+   * - R88
+     - blocker
+     - The proposal's coupling table was extracted on Metal1, not Metal2.
+       On Metal2 the kit's Magic rules give 21.9 and 82.2 aF/um at a
+       1.9 um gap, so its own shares asked for 3.7 um to 3.8 um, which four
+       pairs cannot take in 50 um.
+     - ``layout/track_budget.py`` draws the tracks on the kit's Metal2 by
+       name and states the share as 40 %, whose least gap is 2.5 um.
+     - ``tests/test_track_budget.py``: a hand check of the coupling at
+       2.77 um and of its fall from 1.4 um to 2.8 um.
+   * - R89
+     - blocker
+     - The proposal keeps four pairs but gives no floorplan of knit_ser4:
+       knit_div2 uses all four, so at least seven lines cross its span
+       on the other row's four pairs.
+     - Not fixed, as before (R31).
+     - ``plan:view:ser4_floorplan``, pending.
+   * - R90
+     - serious
+     - The shares were judged on a lone pair. In a full band an inner track
+       keeps 57 aF/um to ground, and its shares become 0.77 and 0.56. A
+       field solve of the kit's stack gives 34 % to 45 % more coupling
+       than Magic, and Magic gives none beyond the next track.
+     - Not fixed. The budget names the kit's Magic rules, which the
+       sign-off extraction uses; the klayout-pex extraction of the plan
+       checks it again.
+     - ``plan:frame:track_plan``, pending.
+   * - R91
+     - serious
+     - With every device row under the band, the P half's riser or drop is
+       3.7 um longer and crosses its own N track, 0.48 fF across the pair
+       and 0.2 fF to ground on P alone. A change of rows onto pair 0
+       across the VCC edge grows from 28 um to 51 um of Metal4 a half,
+       about 0.5 ps on SEL_F's inputs. A 30 mW slice's heat in one strip
+       lifts its centre 4.9 K to 5.0 K, the whole die margin.
+     - Weighed against the frame of R88; the interleaved plan keeps the
+       rows and the turns of the drawn frame.
+     - ``plan:frame:track_plan``, pending.
+   * - R92
+     - minor
+     - Tracks end to end 0.21 um apart break rule M2.e of Magic's deck, pins
+       need 0.24 um, and no rule keeps fill out of the band, which would
+       change coupling and balance.
+     - Not fixed. The tiler's turns keep the wide space at track ends, and
+       knit_ser4 keeps fill out of the band.
+     - ``plan:tiler:turns``, pending.

@@ -278,36 +278,19 @@ the end of a line's way or the line turns around it.
 Track plan
 ~~~~~~~~~~
 
-The pairs are interleaved. From the top, the eight tracks carry P of pair
-0, P of pair 1, N of pair 0, N of pair 1, and pairs 2 and 3 in the same
-order, 0.485 um apart. The two tracks of a pair are therefore 2.77 um apart
-with another pair's track between them, and a slice that uses one pair of
-the two leaves that track empty.
+The tracks of a pair lie 0.4 um apart and one pair 0.6 um from the next.
+That misses the plan's budget for wiring delay, which this section states,
+and the plan that meets it is not drawn yet (``plan:frame:track_plan`` in
+``signoff/pending``).
 
-The spacing follows from two budgets, one for wiring delay and one for
-crosstalk.
-
-* Delay. A capacitor across a differential pair costs twice one to ground,
-  and the 0.4 um gap of the first plan spent about 0.94 ps of knit_buf's
-  stage delay on it. Twice a track's coupling to its partner stays within
-  the share of its capacitance to ground that ``layout/frame.json`` gives
-  as ``track_budget``. ``layout/track_budget.py`` extracts two tracks with
-  the kit's Magic rules at each gap on a 0.1 um step, finds the least gap
-  that meets the share, 2.5 um, and fails if a pair is drawn closer.
-  ``tests/test_track_budget.py`` runs it.
-* Crosstalk. The eight tracks fill the band that the slices leave between
-  their device rows, so one line's track lies 0.485 um from the next
-  line's. Where two lines run side by side, the track of one that lies
-  between the other's P and N couples into both alike, which the receiving
-  pair rejects, and only the outer neighbour couples into one half. The
-  crosstalk rows of ``signoff/frame.limits.toml`` bound what reaches the
-  receiver on the frame array of the crosstalk bench: the peak coupled
-  disturbance on a quiet line within 5 % of the 600 mVppd line swing, and
-  the data-dependent jitter that an aggressor adds within 0.02 UI at
-  64 Gb/s.
-
-The plan keeps four pairs, so the floorplan of knit_ser4 routes as before
-(review R31).
+A capacitor across a differential pair costs twice one to ground. Twice a
+track's coupling to its partner must therefore stay within the share of
+its capacitance to ground that ``layout/frame.json`` gives as
+``track_budget``. ``layout/track_budget.py`` extracts two tracks with the
+kit's Magic rules at each gap on a 0.1 um step, finds the least gap that
+meets the share, 2.5 um, and fails while a pair is drawn closer.
+``tests/test_track_budget.py`` runs it, and lists the committed plan's
+miss.
 
 .. list-table:: Coupling of two Metal2 tracks 1.8 um wide, by the kit's Magic rules (layout/track_budget.py)
    :header-rows: 1
@@ -316,11 +299,11 @@ The plan keeps four pairs, so the floorplan of knit_ser4 routes as before
      - To the other track, aF/um
      - To ground, aF/um
      - Twice the coupling over ground
-   * - 0.4, the first plan
+   * - 0.4, the drawn plan
      - 110.8
      - 72.0
      - 3.08
-   * - 0.485, one line to the next
+   * - 0.485
      - 90.1
      - 72.6
      - 2.48
@@ -328,10 +311,26 @@ The plan keeps four pairs, so the floorplan of knit_ser4 routes as before
      - 16.6
      - 85.1
      - 0.39
-   * - 2.77, P to N
+   * - 2.77
      - 15.0
      - 86.3
      - 0.35
+
+The eight tracks fill the band that knit_ef and knit_buf leave between
+their device rows, 19.0 um to 36.8 um. Interleaving the pairs in that band,
+P of pair 0, P of pair 1, N of pair 0, N of pair 1 from the top and pairs
+2 and 3 below in the same order, 0.485 um apart, puts the two tracks of a
+pair 2.77 um apart with another pair's track between them. On knit_buf it
+takes the chain's stage delay at tt from 6.46 ps to 5.96 ps (design review,
+R83). knit_ef cannot take it as drawn: its A_N track would fall to
+y 31.33, into the zone of XRFOLLOW2, which the current-density check would
+then rate at the resistor's temperature. Its lower half is redrawn first.
+
+The budget for crosstalk between lines is open with the plan. A bound per
+micrometre of track cannot meet absolute limits on coupled disturbance and
+jitter, since both grow with the length that two lines run side by side,
+so the budget states a longest side-by-side run for each spacing, and a
+crosstalk bench checks it (design review, R85).
 
 Turns
 ~~~~~
@@ -350,7 +349,7 @@ inside it. The two edge lines are left to the neighbours.
   that leaves turning up before the line that arrives turns down.
 * The tiler gives both halves of a pair the same Metal4 length and the same
   cuts, adding an open stub to the shorter half. A straight change of rows
-  leaves the halves twice the P-to-N pitch apart, 9.14 um, before the stub.
+  leaves the halves 4 um apart, twice the P-to-N pitch, before the stub.
 * Lines that must match, such as the two inputs of SEL_F, the clocks of LA
   and LB, and Q0 and Q1 into SEL_A and SEL_B, get equal Metal4 and Metal2
   lengths in the same way.

@@ -42,8 +42,7 @@ def frame_rows(frame):
         "vcc_rail": lambda v: ("VCC rail", f"TopMetal2, {span(v)}, edge to edge"),
         "vbt_y": lambda v: ("VBT track", f"Metal3, {number(frame['vbt_width'])} wide, centred at y {number(v)}, edge to edge"),
         "vbt_width": None,
-        "track_width": lambda v: ("signal tracks", f"{len(frame['tracks'])} Metal2 pairs, {number(v)} wide, P above N, "
-                                                   "each pair's tracks apart with another pair's track between them"),
+        "track_width": lambda v: ("signal tracks", f"{len(frame['tracks'])} Metal2 pairs, {number(v)} wide, P above N"),
         "tracks": lambda v: [(f"track pair {k}", f"P at y {number(p)}, N at y {number(n)}") for k, (p, n) in enumerate(v)],
         "track_budget": lambda v: ("track budget", f"across a pair, twice a track's coupling to its partner stays within "
                                                    f"{number(100 * v['pair_share'])} % of its capacitance to ground"),

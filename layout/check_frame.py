@@ -110,10 +110,11 @@ def faults(text, frame, plan):
     used = {pair for _, pair, _ in lines.values()}
     metal2 = [r for rects in pins.values() for r in rects if r[0] == "Metal2"]
     metal2 += [r for r in obstructions(text) if r[0] == "Metal2"]
-    for pair, tracks in enumerate(frame["tracks"]):
+    for pair, (p_y, n_y) in enumerate(frame["tracks"]):
         if pair in used:
             continue
-        if any(r[2] < y + half + space and r[4] > y - half - space for y in tracks for r in metal2):
+        low, high = min(p_y, n_y) - half - space, max(p_y, n_y) + half + space
+        if any(r[2] < high and r[4] > low for r in metal2):
             found.append(f"{name}: Metal2 on free track pair {pair}")
 
     # line ports on their planned pair and edge
@@ -130,14 +131,15 @@ def faults(text, frame, plan):
 
     # a used pair stays clear of an edge where it has no pin, so that it
     # meets no pin of the neighbour there
-    for pair, tracks in enumerate(frame["tracks"]):
+    for pair, (p_y, n_y) in enumerate(frame["tracks"]):
         if pair not in used:
             continue
+        low, high = min(p_y, n_y) - half - space, max(p_y, n_y) + half + space
         for edge in ("left", "right"):
             if any(p == pair and edge in edges for edges, p, _ in lines.values()):
                 continue
             x1, x2 = (0.0, frame["pin_length"] + space) if edge == "left" else (width - frame["pin_length"] - space, width)
-            if any(r[1] < x2 and r[3] > x1 and r[2] < y + half + space and r[4] > y - half - space for y in tracks for r in metal2):
+            if any(r[1] < x2 and r[3] > x1 and r[2] < high and r[4] > low for r in metal2):
                 found.append(f"{name}: Metal2 of pair {pair} reaches the {edge} edge, where the slice has no pin on it")
 
     # column ports: Metal4 on their planned grid line, off every track and edge

@@ -129,6 +129,11 @@ def pair_gaps(frame):
     return gaps
 
 
+def short_pairs(frame, gap):
+    """The pairs drawn closer than `gap`."""
+    return [pair for pair, drawn in enumerate(pair_gaps(frame)) if drawn < gap - 1e-9]
+
+
 def main():
     frame = json.loads(FRAME.read_text())
     try:
@@ -138,11 +143,9 @@ def main():
         gap, coupling, ground = least_gap(width, share)
         print(f"track_budget: least P to N gap {gap:g} um: coupling {coupling:.2f} and ground {ground:.2f} aF/um, "
               f"share {cost_share(coupling, ground):.3f}")
-        short = []
         for pair, drawn in enumerate(pair_gaps(frame)):
             print(f"track_budget: pair {pair} is drawn {drawn:g} um apart")
-            if drawn < gap - 1e-9:
-                short.append(pair)
+        short = short_pairs(frame, gap)
     except BudgetError as error:
         fail(str(error))
     if short:

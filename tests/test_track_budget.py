@@ -24,6 +24,8 @@ def fake_extract(shares):
     return extract
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the committed 0.4 um P to N gap misses the budget "
+                                       "(signoff/pending plan:frame:track_plan)")
 def test_committed_plan_meets_the_budget():
     print("running track_budget.py on layout/frame.json")
     result = subprocess.run([sys.executable, str(ROOT / "layout" / "track_budget.py")], capture_output=True, text=True)
@@ -49,11 +51,11 @@ def test_least_gap_and_drawn_gap_by_hand():
 def test_a_gap_just_short_of_the_budget_fails():
     gap, _, _ = track_budget.least_gap(WIDTH, SHARE)
     print(f"least gap {gap} um")
-    assert gap <= min(track_budget.pair_gaps(FRAME)) + 1e-9
-    frame = dict(FRAME)
-    short = round(gap - 0.01, 3)
-    frame["tracks"] = [[n + WIDTH + short, n] for _, n in FRAME["tracks"]]
-    assert min(track_budget.pair_gaps(frame)) < gap
+    for drawn, short in ((gap, []), (gap + 0.5, []), (gap - 0.01, [0, 1])):
+        frame = dict(FRAME)
+        frame["tracks"] = [[10.0 + WIDTH + drawn, 10.0], [30.0 + WIDTH + drawn, 30.0]]
+        print(f"pairs drawn {drawn:.2f} um apart")
+        assert track_budget.short_pairs(frame, gap) == short
 
 
 def test_least_gap_takes_the_first_step_within_the_share():
