@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc" / "review" / "delay_split"))
 
 import delay_split as study  # noqa: E402
+from test_buf_chain import ramps  # noqa: E402
 
 bench = study.bench
 OUTPUT = ROOT / "doc" / "review" / "delay_split" / "output.txt"
@@ -255,26 +256,14 @@ def test_file_is_found_by_its_digest(tmp_path):
 
 # Delays
 
-def ramps(edges, level, half, stop):
-    """A waveform from -level to +level and back with ramps of 2 * half,
-    crossing zero at each (time, +1 or -1), points only at ramp ends."""
-    time, values = [0.0], [-level]
-    for crossing, direction in edges:
-        time += [crossing - half, crossing + half]
-        values += [-direction * level, direction * level]
-    time.append(stop)
-    values.append(values[-1])
-    return np.array(time), np.array(values)
-
-
 def test_delays_keep_rise_and_fall_apart(tmp_path):
     print("stage 4 follows stage 3 by 5 ps on rising and 7 ps on falling edges")
     pattern = bench.make_pattern(bench.DDJ_RATE_GBPS)
     edges = pattern.edges()
     before = [(time + 14 * PS, way) for time, way, _ in edges]
     after = [(time + (5 * PS if way > 0 else 7 * PS), way) for time, way in before]
-    time, stage3 = ramps(before, 0.3, 2 * PS, pattern.stop)
-    later, stage4 = ramps(after, 0.3, 2 * PS, pattern.stop)
+    time, stage3 = ramps(before, 0.3, 0.3 / (2 * PS), 0.0, pattern.stop)
+    later, stage4 = ramps(after, 0.3, 0.3 / (2 * PS), 0.0, pattern.stop)
 
     # one time axis for the three columns
     grid = np.union1d(time, later)
