@@ -17,7 +17,8 @@ density and wiring resistance, R59 to R65 from a review of knit_buf and
 knit_ef on their extracted netlists, R66 to R82 from the work on
 temperature, and R83 to R92 from the work on the track plan, R88 to R92
 from a review of a frame with every device row under the band of tracks,
-which saw only the plan and that proposal.
+which saw only the plan and that proposal. R93 comes from a comparison of
+the documents and schematics with the built slices.
 
 ``make review`` runs every study there again through
 ``doc/review/run_all.sh`` and rewrites each output file from what the study
@@ -1213,3 +1214,10 @@ from ``signoff run signoff/knit.toml``.
      - Not fixed. The tiler's turns keep the wide space at track ends, and
        knit_ser4 keeps fill out of the band.
      - ``plan:tiler:turns``, pending.
+   * - R93
+     - serious
+     - The schematics' bent rppd simulated up to 20 % high. Documents
+       misstated buf_delay, off-chip headroom, replica load, knit_ef's load
+       and passing lines.
+     - Schematics give l, b and ps as drawn. Statements corrected.
+     - None. LVS compares no resistor body.

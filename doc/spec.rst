@@ -181,7 +181,10 @@ within 0.1 V of the nominal levels, so its mean lies between -0.25 V and
 high and breaks the VBC and VCE limits of the input stage. Such a source
 needs a termination that returns to a level 0.15 V below VCC, which knit_term50
 does not provide. The VCE and VBC rows of a slice that takes an off-chip input
-also run with its input mean at both ends of that window.
+also run with its input mean at both ends of that window. The window alone
+does not keep knit_buf within them. Driven from off the chip with its input
+mean at the top of the window, knit_buf fails ``buf_vce`` and ``buf_vbc``
+(``signoff/pending``).
 
 Liberty and Verilog treat each pair as two pins, A and A_N, that switch
 together. ``signoff`` is told so by ``legal`` and is given the reduced swing
@@ -200,8 +203,12 @@ reference.
 
 The base currents of the tails come out of the 1 mA, so VBT sags as the load
 on it grows. The replica serves one slice's tails, at most 12 mA of them. The
-review study in ``doc/review/specification`` finds the tails 4.8 % low at ss
-and 100 C with 12 mA on one replica, and 28.5 % low with 99 mA. knit_bias
+review study in ``doc/review/specification`` loads a replica with bare tails
+of Nx = 3 over rppd 3 um by 1 um, their collectors held 1.4 V above VEE, and
+finds those tails 4.8 % low at ss and 100 C with 12 mA on one replica, and
+28.5 % low with 99 mA. The figures hold for that circuit alone. A built
+slice's tail resistor and wiring differ from it, so if you share a replica
+between slices, simulate the slices you share it with. knit_bias
 therefore supplies the base currents of the tails it feeds from VCC and not
 from its reference, keeps every device of its own within the VCE and VBC
 limits, and states the largest tail current it may feed. knit_ser4 gives
@@ -732,6 +739,11 @@ every device starts at the temperature of a balanced pattern.
        measured bits, as a share of its mean
      - ``buf_follower_least``
 
+The bench's lines join abutted slices, and ``buf_ddj`` and ``buf_toggle``
+hold for lines between abutted slices. A line that passes other slices on
+a free pair is longer and carries more load, and these rows do not cover it
+until the route table of knit_ser4 bounds it (``plan:view:ser4_floorplan``).
+
 The static swing into a real input reads about 7 % above ``buf_swing``
 into ``line_load``, 620.5 against 581.7 mVppd at tt in ``signoff run
 signoff/knit.toml``, because a real input's RL reaches the line and VCC
@@ -868,6 +880,9 @@ table gives, just above the second followers' emitters, below the tracks and
 off every line track, so abutment never joins the output to a line input.
 You reach them along their grid lines from the VCC edge. VBT passes through
 knit_ef on its track, and no device uses it. It stands last in knit_row5.
+
+knit_ef's figures hold into ``follower_load``, the load a side that Fixtures
+gives. A heavier tap is yours to check.
 
 knit_buf
 ~~~~~~~~

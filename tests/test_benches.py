@@ -249,9 +249,10 @@ def test_tail_currents(bench, outputs, tmp_path):
 
 
 # Resistor-biased followers: a follower's emitter sits one VBE below its
-# base, and its rppd, sized in the schematic, is l / w x 260 ohm of body plus
-# 35 ohm um / w of contact at each end. knit_ef's second followers sit two
-# VBE below the line.
+# base, and its rppd, sized in the schematic, is leff / w x 260 ohm of body
+# plus 35 ohm um / w of contact at each end. A bent rppd of b bends and leg
+# length l has leff = (b + 1) l + (2 w / 1.85 + ps) b, as the kit's model
+# counts it. knit_ef's second followers sit two VBE below the line.
 FOLLOWER_VBE = 0.85
 FOLLOWER_TOLERANCE = 0.05
 FOLLOWERS = [
@@ -266,10 +267,14 @@ FOLLOWERS = [
 
 def resistor_ohm(cell, name):
     """The calculated resistance of an rppd of the cell's schematic."""
-    match = re.search(rf"^{name} .* rppd w=(\S+)e-6 l=(\S+)e-6\s*$", (ROOT / "cells" / f"{cell}.cdl").read_text(), re.M)
+    match = re.search(rf"^{name} .* rppd w=(\S+)e-6 l=(\S+)e-6(?: b=(\d+) ps=(\S+)e-6)?\s*$",
+                      (ROOT / "cells" / f"{cell}.cdl").read_text(), re.M)
     assert match, f"{name} is not in cells/{cell}.cdl"
     width, length = float(match.group(1)), float(match.group(2))
-    return length / width * 260 + 2 * 35 / width
+    bends = int(match.group(3) or 0)
+    spacing = float(match.group(4) or 0)
+    effective = (bends + 1) * length + (2 * width / 1.85 + spacing) * bends
+    return effective / width * 260 + 2 * 35 / width
 
 
 @pytest.mark.parametrize("bench, device, resistor, stages", FOLLOWERS)

@@ -15,7 +15,7 @@ review table.
 
 | Cell | Function | Ports | Size |
 |---|---|---|---|
-| knit_ef | emitter follower to L2, for taps that are no knit input | A, A_N, Y, Y_N, VCC, VEE, VBT | 45 x 50 um |
+| knit_ef | emitter follower to L2, for taps that are no knit input, rated into the follower_load fixture | A, A_N, Y, Y_N, VCC, VEE, VBT | 45 x 50 um |
 | knit_buf | CML buffer | A, A_N, Y, Y_N, VCC, VEE, VBT | 45 x 50 um |
 
 VCC is ground and VEE is -4.2 V. A line swings 300 mV below VCC on each side.
@@ -100,4 +100,5 @@ TopMetal1 along the bottom edge, both edge to edge. A rail carries what
 doc/spec.rst allows it, so a long row needs feeds along its length. Drive VBT from the
 tail-current bias, or in simulation from the replica of benches/fixtures.sp.
 knit_ef's outputs are Metal4 pins inside the slice, and you tap them from
-above.
+above. Its figures hold into the follower_load fixture of benches/fixtures.sp,
+and a heavier tap is yours to check.
