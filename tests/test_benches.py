@@ -15,6 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import tail_check  # noqa: E402
+from test_density_check import rppd_length  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "benches"
 TAIL_CHECK = ROOT / "benches" / "tail_check.py"
@@ -250,9 +251,9 @@ def test_tail_currents(bench, outputs, tmp_path):
 
 # Resistor-biased followers: a follower's emitter sits one VBE below its
 # base, and its rppd, sized in the schematic, is leff / w x 260 ohm of body
-# plus 35 ohm um / w of contact at each end. A bent rppd of b bends and leg
-# length l has leff = (b + 1) l + (2 w / 1.85 + ps) b, as the kit's model
-# counts it. knit_ef's second followers sit two VBE below the line.
+# plus 35 ohm um / w of contact at each end, with the bends of a bent rppd
+# counted in leff as the kit's model counts them. knit_ef's second
+# followers sit two VBE below the line.
 FOLLOWER_VBE = 0.85
 FOLLOWER_TOLERANCE = 0.05
 FOLLOWERS = [
@@ -273,8 +274,7 @@ def resistor_ohm(cell, name):
     width, length = float(match.group(1)), float(match.group(2))
     bends = int(match.group(3) or 0)
     spacing = float(match.group(4) or 0)
-    effective = (bends + 1) * length + (2 * width / 1.85 + spacing) * bends
-    return effective / width * 260 + 2 * 35 / width
+    return rppd_length(width, length, bends, spacing) / width * 260 + 2 * 35 / width
 
 
 @pytest.mark.parametrize("bench, device, resistor, stages", FOLLOWERS)

@@ -373,13 +373,21 @@ def test_junction_rise_matches_power_times_thermal_resistance():
     assert rise == pytest.approx(expected, rel=0.05)
 
 
+def rppd_length(w, l, b, ps=0.18):
+    """Effective length in um of the kit's rppd of b bends and legs l long,
+    as its model card counts it (resistors_mod.lib): weff = w + 0.006 um
+    and leff = (b + 1) l + (2 / 1.85 weff + ps) b."""
+    weff = w + 0.006
+    return (b + 1) * l + (2.0 / 1.85 * weff + ps) * b
+
+
 def rppd_conductance(w, l, b, ps=0.18):
     """Thermal conductance in W/K of the kit's rppd, from the terms of its
-    model card (resistors_mod.lib and r3_cmc): weff = w + 0.006 um, leff = (b + 1) l
-    + (2 / 1.85 weff + ps) b, and gth = gth0 + gthp p + gtha a + gthc 2 with
-    gth0 = gthc = 1e-12 W/K, gthp = 2e-6 W/K/um, gtha = 6e-6 W/K/um2."""
+    model card (resistors_mod.lib and r3_cmc): gth = gth0 + gthp p + gtha a
+    + gthc 2 over weff and leff, with gth0 = gthc = 1e-12 W/K,
+    gthp = 2e-6 W/K/um, gtha = 6e-6 W/K/um2."""
     weff = w + 0.006
-    leff = (b + 1) * l + (2.0 / 1.85 * weff + ps) * b
+    leff = rppd_length(w, l, b, ps)
     return 1e-12 + 2e-6 * (2 * leff + 2 * weff) + 6e-6 * leff * weff + 1e-12 * 2
 
 
